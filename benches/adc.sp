@@ -1,0 +1,79 @@
+millivolt-iq-sar whole converter on a tissue model, 16 conversions after reset
+
+.param re=560 ri=820 cm=1.5n
+.param f_exc=250k i_exc=1.98m phi_exc=-37
+.param vref=1.0
+.param tclk={1/640k}
+.param t_clock_on=2u t_release=14.1u
+
+.include $ROOT/circuits/sar_core.spice
+
+* SUPPLIES AND REFERENCE
+vdd vdd 0 pwl(0 0 1u {vdd})
+vrefsrc vrefsrc 0 pwl(0 0 1u {vref})
+rref vrefsrc vref 10
+
+* TISSUE AND EXCITATION
+* i(t) = i_exc cos(2 pi f_exc t + phi_exc), pushed from tn into tp
+iexc tn tp sin(0 {i_exc} {f_exc} 0 0 {phi_exc + 90})
+rre tp tn {re}
+rri tp tm {ri}
+ccm tm tn {cm}
+rcmp tp cm 200k
+rcmn tn cm 200k
+vcm cm 0 {vref/2}
+rsp tp vinp 100
+rsn tn vinn 100
+
+* CLOCK AND RESET
+vclk clksrc 0 pulse(0 {vdd} {t_clock_on} 1n 1n {tclk/2 - 1n} {tclk})
+rclk clksrc clk 50
+vrst rstsrc 0 pwl(0 0 {t_release} 0 {t_release + 1n} {vdd})
+rrst rstsrc rst_n 50
+
+* LOGIC
+abridgein [clk rst_n comp_p comp_n] [clk_d rst_d compp_d compn_d] to_logic
+acontrol [clk_d rst_d compp_d compn_d]
++ [sample_d cclk_d dac9_d dac8_d dac7_d dac6_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d
++  code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d valid_d phase1_d phase0_d] control
+abridgeout [sample_d cclk_d dac9_d dac8_d dac7_d dac6_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d]
++ [sample_l cclk_l dac9_l dac8_l dac7_l dac6_l dac5_l dac4_l dac3_l dac2_l dac1_l dac0_l] to_analog
+aobserve [valid_d phase1_d phase0_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ [valid phase1 phase0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] to_record
+
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sar_control.vvp"] delay=150p
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+.model to_record dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n
+
+* CONVERTER
+xcore vinp vinn sample_l cclk_l dac0_l dac1_l dac2_l dac3_l dac4_l dac5_l dac6_l dac7_l dac8_l dac9_l
++ comp_p comp_n vref vdd 0 sar_core
+
+* FIGURES FOR THE REFORMATTER
+.csparam adc_f_exc={f_exc} adc_i_exc={i_exc} adc_phi_exc={phi_exc}
+.csparam adc_re={re} adc_ri={ri} adc_cm={cm} adc_vref={vref} adc_conversions=16
+.csparam vhalf={vdd/2} t_release={t_release}
+
+.control
+save v(xcore.sample) v(valid) v(phase1) v(phase0) v(code9) v(code8) v(code7) v(code6) v(code5)
++ v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(xcore.xsampler.xp.boot) v(xcore.xsampler.xp.well) v(xcore.xsampler.xp.gate)
+* ngspice drops trtol to 1 once XSPICE devices are present, which doubles the
+* run time here with no change in the codes. The usual 7 is restored.
+set xtrtol=7
+tran 50n 420u 0 100n
+
+* Measured here, not by .meas cards, because linearize would run those again
+* on its own plot, where the converter's nodes are gone.
+meas tran adc_t_first when v(xcore.sample)=$&vhalf fall=1 td=$&t_release
+let boot = v(xcore.xsampler.xp.boot) - v(xcore.xsampler.xp.well)
+meas tran boot_v find boot at=$&adc_t_first
+print adc_f_exc adc_i_exc adc_phi_exc adc_re adc_ri adc_cm adc_vref adc_conversions
+
+linearize v(valid) v(phase1) v(phase0) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+set wr_singlescale
+set wr_vecnames
+wrdata adc.txt v(valid) v(phase1) v(phase0) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.endc
+.end

@@ -14,14 +14,18 @@ vrefsrc vrefsrc 0 pwl(0 0 1u {vref})
 rref vrefsrc vref 10
 
 * TISSUE AND EXCITATION
-* i(t) = i_exc cos(2 pi f_exc t + phi_exc), pushed from tn into tp
-iexc tn tp sin(0 {i_exc} {f_exc} 0 0 {phi_exc + 90})
+* i(t) = i_exc cos(2 pi f_exc t + phi_exc), pushed from tn into tp. It starts
+* at its first zero crossing after 4 us, when the supplies have settled. The
+* Cm branch (2.1 us) then settles for more than 8 time constants before the
+* first sampling edge.
+.param t_exc={(1 + (-phi_exc - 90)/360 - floor((-phi_exc - 90)/360)) / f_exc}
+iexc tn tp sin(0 {i_exc} {f_exc} {t_exc})
 rre tp tn {re}
 rri tp tm {ri}
 ccm tm tn {cm}
 rcmp tp cm 200k
 rcmn tn cm 200k
-vcm cm 0 {vref/2}
+vcm cm 0 pwl(0 0 1u {vref/2})
 rsp tp vinp 100
 rsn tn vinn 100
 
@@ -58,7 +62,11 @@ xcore vinp vinn sample_l cclk_l dac0_l dac1_l dac2_l dac3_l dac4_l dac5_l dac6_l
 .control
 save v(xcore.sample) v(valid) v(phase1) v(phase0) v(code9) v(code8) v(code7) v(code6) v(code5)
 + v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(xcore.xsampler.xp.boot) v(xcore.xsampler.xp.well) v(xcore.xsampler.xp.gate)
++ v(vinp) v(vinn) v(xcore.topp) v(xcore.topn) v(xcore.sample) v(vdd)
++ v(xcore.xsampler.xp.gate) v(xcore.xsampler.xp.boot) v(xcore.xsampler.xp.control)
++ v(xcore.xsampler.xp.well) v(xcore.xsampler.xp.middle)
++ v(xcore.xsampler.xn.gate) v(xcore.xsampler.xn.boot) v(xcore.xsampler.xn.control)
++ v(xcore.xsampler.xn.well) v(xcore.xsampler.xn.middle)
 * ngspice drops trtol to 1 once XSPICE devices are present, which doubles the
 * run time here with no change in the codes. The usual 7 is restored.
 set xtrtol=7
@@ -69,6 +77,45 @@ tran 50n 420u 0 100n
 meas tran adc_t_first when v(xcore.sample)=$&vhalf fall=1 td=$&t_release
 let boot = v(xcore.xsampler.xp.boot) - v(xcore.xsampler.xp.well)
 meas tran boot_v find boot at=$&adc_t_first
+
+* SAMPLER DEVICE VOLTAGES
+* Only terminal pairs that hold a bootstrapped node (gate, boot, control), or
+* the well, which dips below vss at the hold edge, can pass vdd. The largest
+* of them over the whole run is kept sample by sample.
+let sampler_worst = 0 * time
+foreach side p n
+  let pair = abs(v(xcore.xsampler.x{$side}.gate) - v(xcore.top{$side}))
+  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
+  let pair = abs(v(xcore.xsampler.x{$side}.gate) - v(vin{$side}))
+  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
+  let pair = abs(v(xcore.xsampler.x{$side}.gate) - v(xcore.xsampler.x{$side}.well))
+  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
+  let pair = abs(v(xcore.xsampler.x{$side}.boot) - v(xcore.xsampler.x{$side}.well))
+  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
+  let pair = abs(v(xcore.xsampler.x{$side}.boot) - v(xcore.xsampler.x{$side}.gate))
+  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
+  let pair = abs(v(xcore.xsampler.x{$side}.boot) - v(vdd))
+  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
+  let pair = abs(v(xcore.xsampler.x{$side}.gate) - v(vdd))
+  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
+  let pair = abs(v(xcore.xsampler.x{$side}.gate) - v(xcore.xsampler.x{$side}.control))
+  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
+  let pair = abs(v(xcore.xsampler.x{$side}.control) - v(xcore.xsampler.x{$side}.boot))
+  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
+  let pair = abs(v(xcore.xsampler.x{$side}.control) - v(xcore.sample))
+  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
+  let pair = abs(v(xcore.xsampler.x{$side}.control) - v(xcore.xsampler.x{$side}.well))
+  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
+  let pair = abs(v(xcore.xsampler.x{$side}.control) - 0)
+  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
+  let pair = abs(v(xcore.xsampler.x{$side}.gate) - v(xcore.xsampler.x{$side}.middle))
+  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
+  let pair = abs(v(xcore.xsampler.x{$side}.well) - v(vdd))
+  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
+  let pair = abs(v(xcore.xsampler.x{$side}.well) - v(xcore.sample))
+  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
+end
+meas tran sampler_vmax max sampler_worst
 print adc_f_exc adc_i_exc adc_phi_exc adc_re adc_ri adc_cm adc_vref adc_conversions
 
 linearize v(valid) v(phase1) v(phase0) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

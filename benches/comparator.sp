@@ -4,15 +4,15 @@ comparator decisions, delay, energy and kickback
 .param t1={t0+per} t2={t0+2*per} t3={t0+3*per} t4={t0+4*per} t5={t0+5*per}
 
 * DECISION TRIAL
-* Six decisions of alternating sign (large, -vod, +vod, -large, +vod, -vod), so every output edge is a decision.
+* Inputs ramp with the supplies. Six decisions of alternating sign (large, -vod, +vod, -large, +vod, -vod), so every output edge is a decision.
 .subckt trial ckin vsup vbuf cm=0.5 big=1
-vp sp 0 pwl(0 {cm+big/2} {t1-400n} {cm+big/2} {t1-399n} {cm-vod/2} {t2-400n} {cm-vod/2} {t2-399n} {cm+vod/2}
+vp sp 0 pwl(0 0 100n 0 1.1u {cm+big/2} {t1-400n} {cm+big/2} {t1-399n} {cm-vod/2} {t2-400n} {cm-vod/2} {t2-399n} {cm+vod/2}
 + {t3-400n} {cm+vod/2} {t3-399n} {cm-big/2} {t4-400n} {cm-big/2} {t4-399n} {cm+vod/2} {t5-400n} {cm+vod/2} {t5-399n} {cm-vod/2})
-vn sn 0 pwl(0 {cm-big/2} {t1-400n} {cm-big/2} {t1-399n} {cm+vod/2} {t2-400n} {cm+vod/2} {t2-399n} {cm-vod/2}
+vn sn 0 pwl(0 0 100n 0 1.1u {cm-big/2} {t1-400n} {cm-big/2} {t1-399n} {cm+vod/2} {t2-400n} {cm+vod/2} {t2-399n} {cm-vod/2}
 + {t3-400n} {cm-vod/2} {t3-399n} {cm+big/2} {t4-400n} {cm+big/2} {t4-399n} {cm-vod/2} {t5-400n} {cm-vod/2} {t5-399n} {cm+vod/2})
 rp sp inp 100
 rn sn inn 100
-cp inp 0 3.7p                       ; top plate
+cp inp 0 3.7p   $ top plate
 cn inn 0 3.7p
 xbck ck ckin vbuf 0 sg13g2_buf_1
 xc inp inn ck outp outn vsup 0 comparator
@@ -23,8 +23,8 @@ xbn bn outn vbuf 0 sg13g2_buf_1
 * KICKBACK TRIAL
 * A transmission gate opens before the first decision and leaves the plates floating, as in a conversion.
 .subckt hold ckin swin vsup vbuf cm=0.5 vd=1m
-vp sp 0 {cm+vd/2}
-vn sn 0 {cm-vd/2}
+vp sp 0 pwl(0 0 100n 0 1.1u {cm+vd/2})
+vn sn 0 pwl(0 0 100n 0 1.1u {cm-vd/2})
 rp sp ap 100
 rn sn an 100
 xsw sw swin vbuf 0 sg13g2_buf_1
@@ -74,6 +74,7 @@ let per = t1 - t0
 let thigh = tfall - t0
 
 * DECISIONS
+* Each measure is preset to a failing value, which stays if the measure fails.
 let errors = 0
 let delay = 0
 let energy = 0
@@ -86,6 +87,8 @@ foreach n 1 2 3
     let tk = t0 + k*per
     let tbefore = tk + thigh - 5n
     let tafter = tk + per - 5n
+    let dbefore = 0
+    let dafter = 0
     meas tran dbefore find dout at=$&tbefore
     meas tran dafter find dout at=$&tafter
     if sign*dbefore < 0.8*supply
@@ -95,44 +98,51 @@ foreach n 1 2 3
       let errors = errors + 1
     end
 
+    * Delay at the small inputs only. The first output edge after the ramp may be missing.
     let tstart = tk - 20n
-    if sign > 0
-      meas tran d trig v(xt{$n}.ck) val=$&half rise=1 td=$&tstart targ v(xt{$n}.outp) val=$&half rise=1 td=$&tstart
-    else
-      meas tran d trig v(xt{$n}.ck) val=$&half rise=1 td=$&tstart targ v(xt{$n}.outn) val=$&half rise=1 td=$&tstart
-    end
     if k = 1 | k = 2 | k = 4 | k = 5
+      let d = 1
+      if sign > 0
+        meas tran d trig v(xt{$n}.ck) val=$&half rise=1 td=$&tstart targ v(xt{$n}.outp) val=$&half rise=1 td=$&tstart
+      else
+        meas tran d trig v(xt{$n}.ck) val=$&half rise=1 td=$&tstart targ v(xt{$n}.outn) val=$&half rise=1 td=$&tstart
+      end
       let delay = max(delay, d)
     end
 
     let tend = tstart + per
+    let q = -1
     meas tran q integ i(vs{$n}) from=$&tstart to=$&tend
     let energy = max(energy, -q*supply)
     let k = k + 1
     let sign = -sign
   end
 
-  * Current after the last decision, late in evaluation and late in reset.
+  * Supply current after the last decision, late in evaluation and late in reset
   let tlast = t0 + 5*per
-  let tevaluate = tlast + 300n
+  let tevaluate = tlast + thigh - 300n
   let tevaluate_end = tlast + thigh - 10n
   let treset = tlast + thigh + 300n
   let treset_end = tlast + per - 10n
+  let ievaluate = 1
+  let ireset = 1
   meas tran ievaluate avg i(vs{$n}) from=$&tevaluate to=$&tevaluate_end
   meas tran ireset avg i(vs{$n}) from=$&treset to=$&treset_end
   let idle = max(idle, max(abs(ievaluate), abs(ireset)))
 end
 
 * KICKBACK
-* Change of the floating plate difference over each decision, taken in reset before each rising clock.
+* Change of the floating plate difference over each decision, taken in reset before each rising clock
 let kick = 0
 foreach n 4 5
   let plates = v(xt{$n}.inp) - v(xt{$n}.inn)
   let tk = t0 - 100n
+  let vprevious = -1
   meas tran vprevious find plates at=$&tk
   let k = 1
   repeat 6
     let tk = t0 + k*per - 100n
+    let vnow = 1
     meas tran vnow find plates at=$&tk
     let kick = max(kick, abs(vnow - vprevious))
     let vprevious = vnow

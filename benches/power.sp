@@ -15,13 +15,18 @@ vrefsrc vrefsrc 0 pwl(0 0 1u {vref})
 rref vrefsrc vref 10
 
 * TISSUE AND EXCITATION
-iexc tn tp sin(0 {i_exc} {f_exc} 0 0 {phi_exc + 90})
+* i(t) = i_exc cos(2 pi f_exc t + phi_exc), pushed from tn into tp. It starts
+* at its first zero crossing after 4 us, when the supplies have settled. The
+* Cm branch (2.1 us) then settles for more than 8 time constants before the
+* first sampling edge.
+.param t_exc={(1 + (-phi_exc - 90)/360 - floor((-phi_exc - 90)/360)) / f_exc}
+iexc tn tp sin(0 {i_exc} {f_exc} {t_exc})
 rre tp tn {re}
 rri tp tm {ri}
 ccm tm tn {cm}
 rcmp tp cm 200k
 rcmn tn cm 200k
-vcm cm 0 {vref/2}
+vcm cm 0 pwl(0 0 1u {vref/2})
 rsp tp vinp 100
 rsn tn vinn 100
 

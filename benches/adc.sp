@@ -48,7 +48,7 @@ aobserve [valid_d phase1_d phase0_d code9_d code8_d code7_d code6_d code5_d code
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sar_control.vvp"] delay=150p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
-.model to_record dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n
+.model to_record dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
 
 * CONVERTER
 xcore vinp vinn sample_l cclk_l dac0_l dac1_l dac2_l dac3_l dac4_l dac5_l dac6_l dac7_l dac8_l dac9_l
@@ -68,9 +68,11 @@ save v(xcore.sample) v(valid) v(phase1) v(phase0) v(code9) v(code8) v(code7) v(c
 + v(xcore.xsampler.xn.gate) v(xcore.xsampler.xn.boot) v(xcore.xsampler.xn.control)
 + v(xcore.xsampler.xn.well) v(xcore.xsampler.xn.middle)
 * ngspice drops trtol to 1 once XSPICE devices are present, which doubles the
-* run time here with no change in the codes. The usual 7 is restored.
+* run time here with no change in the codes. The usual 7 is restored. The
+* 25 ns maximum step keeps margin against the stalls in the isolated well
+* diodes of the sampler that gmin=1e-10 cures (design notes).
 set xtrtol=7
-tran 50n 420u 0 100n
+tran 50n 420u 0 25n
 
 * Measured here, not by .meas cards, because linearize would run those again
 * on its own plot, where the converter's nodes are gone.

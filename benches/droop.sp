@@ -51,7 +51,7 @@ xcore vinp vinn sample_l cclk_l dac0_l dac1_l dac2_l dac3_l dac4_l dac5_l dac6_l
 .control
 save v(xcore.sample) v(xcore.topp) v(xcore.topn)
 set xtrtol=7
-tran 50n 70u 0 100n
+tran 50n 70u 0 25n
 
 meas tran t_first when v(xcore.sample)=$&vhalf fall=1 td=$&t_release
 meas tran t_second when v(xcore.sample)=$&vhalf fall=2 td=$&t_release

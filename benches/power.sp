@@ -10,8 +10,11 @@ millivolt-iq-sar supply and reference power, mapped logic on transistors
 .include $ROOT/build/logic/sar_control_mapped.spice
 
 * SUPPLIES AND REFERENCE
-vdd vdd 0 pwl(0 0 1u {vdd})
-vrefsrc vrefsrc 0 pwl(0 0 1u {vref})
+* A ramp of 100 ns or more stops ngspice in the isolated well diode of the
+* sampler as vdd passes 0.2 to 0.3 V. The power window starts at conversion 1,
+* so this bench steps through that range in 20 ns.
+vdd vdd 0 pwl(0 0 20n {vdd})
+vrefsrc vrefsrc 0 pwl(0 0 20n {vref})
 rref vrefsrc vref 10
 
 * TISSUE AND EXCITATION
@@ -26,7 +29,7 @@ rri tp tm {ri}
 ccm tm tn {cm}
 rcmp tp cm 200k
 rcmn tn cm 200k
-vcm cm 0 pwl(0 0 1u {vref/2})
+vcm cm 0 pwl(0 0 20n {vref/2})
 rsp tp vinp 100
 rsn tn vinn 100
 

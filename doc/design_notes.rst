@@ -28,6 +28,98 @@ Run time doubled by the XSPICE devices
    maximum step was raised from 25 ns to 100 ns at the same time, which is
    still 40 points a carrier period during track.
 
+Solver stalls on the held plates
+   In hold the top plates see only capacitors and off transistors, which
+   leaves the matrix nearly singular. The operating point failed and some
+   runs stopped with "timestep too small" at clock edges. ``rshunt=1e12`` is
+   set for every bench in ``signoff/millivolt_iq_sar.toml``. It drains about
+   0.5 pA from a plate at 0.5 V, about 3 uV over a conversion.
+
+Stalls in the isolated well diode
+   The sampler's isolated p-wells bring the kit's deep n-well diodes, whose
+   main junction has a 500 kohm series resistance and no capacitance. The adc
+   bench stopped with "timestep too small" in that diode at the start of a
+   comparator evaluation, at 355 us at tt and at 339 us at slow, on the same
+   step every time. A 25 ns maximum step cured tt but not slow. maxord=2,
+   tighter abstol or vntol, and dropping rshunt did not help. ``gmin=1e-10``
+   did, at 4 % more time points. ngspice adds gmin to its own diodes but not
+   to the PSP transistors, which run as OSDI models (an off NMOS drew the same
+   current with gmin at 1e-12 and 1e-10), so no floating plate is loaded. The
+   diodes' extra 0.1 nS costs about 2 nW. The option is set for every bench,
+   and the d_cosim decks keep the 25 ns step as margin. The power bench also
+   stopped in that diode as vdd passed 0.2 to 0.3 V, for any ramp of 100 ns or
+   more, with or without gmin. Its window starts at conversion 1, so it ramps
+   in 20 ns. The adc bench keeps its 1 us ramp, which runs through.
+
+Excitation before the supplies
+   The tissue current ran from t = 0, so vinp sat at 1.0 V while vdd was
+   still at 0.28 V, which no front end does. The excitation now starts after
+   the ramp, at a zero crossing of the current, so it has no step and keeps
+   its phase reference. This was first taken for the cause of the power
+   bench's stop in the ramp, which it was not (see above).
+
+Sampler
+-------
+
+Ron too high
+   A 4 um switch with a 150 fF boot capacitor lost 0.2 V of gate drive to
+   charge sharing and gave 348 ohm at slow with vin = 1.0 V. The switch is
+   now 5 um and the boot capacitor 290 fF, which gives 217 ohm.
+
+Gate to body beyond 1.65 V
+   With the switch and the gate cascode in the substrate, the bootstrapped
+   gate put up to 2.3 V across gate to body and cascode drain to body. Both
+   now sit in isolated p-wells. The switch well follows the boot bottom (vin
+   in track, vss in hold), which also makes the charge injection independent
+   of the signal.
+
+Well pulled below vss at the hold edge
+   A 2 um boot-to-gate PMOS kept feeding the gate from the boot top while the
+   pull-down worked, which drained the boot capacitor and dragged the floating
+   well to -0.5 V, with 1.58 V across its junction. That PMOS is now 0.5 um and
+   the pull-down 3 um. The well still dips to about -0.13 V.
+
+Switch never closed
+   With the turn-off PMOS at 1 um, the track-start NMOS could not pull the
+   boot PMOS's gate down. It is now 1 um against 0.5 um.
+
+Boot PMOS gate at 1.79 V near vdd
+   At ff, 1.08 V, 70 C with vin = 1.1 V the track-start NMOS is off in track,
+   and leakage lifted the boot PMOS's gate while it barely conducted. An NMOS
+   from that gate to the well, gated by the switch gate, now holds it.
+
+Hold leakage at fast
+   The off switch leaks about 0.7 nA/um at ff, 70 C when one input is near
+   0 V (Vgs = 0), so a full-scale input droops about 7 LSB over a conversion.
+   A longer L makes it worse in this kit (0.56, 1.7 and 3.3 nA/um at 0.13,
+   0.2 and 0.3 um), so the remedy named in the plan does not apply. At -3 dBFS
+   the inputs stay above 0.15 V and the droop is about 0.15 LSB. The droop
+   stretch row stays open.
+
+Comparator
+----------
+
+Too noisy in the first cut
+   A strong tail and no capacitance on the pair's drains gave an integration
+   time of 0.15 ns and 0.84 mV rms at tt. A 0.5/0.5 um tail and 31 fF of MIM
+   on each drain bring it to 0.245 mV at worst (fast, cm 0.3), an estimate
+   from .noise and the integration time.
+
+Slow decisions at slow
+   At 1.08 V and cm 0.7 V the PMOS pair is subthreshold, and a 2 um pair took
+   about 400 ns at 1 mV. An 8 um pair (ng = 4) takes 169 ns with 7 fF of input.
+
+SR latch polarity
+   The draft latched outp from the wrong side. It now sets outp from ln, so
+   outp is high when v(inp) > v(inn).
+
+Gate tunnelling of the input pair
+   In evaluation the losing device's channel sits at vdd under a gate at 0 V,
+   which tunnels about 0.73 nA at fast, 70 C, and moves a floating plate by
+   about 0.16 mV for each full-scale decision (0.03 mV at tt). It acts only
+   while the plates are far apart. It is not fixed. A self-timed shut-off of
+   the pair after the decision would remove it.
+
 Logic mapping
 -------------
 

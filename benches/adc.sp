@@ -66,7 +66,7 @@ save v(xcore.sample) v(valid) v(phase1) v(phase0) v(code9) v(code8) v(code7) v(c
 + v(xcore.xsampler.xp.gate) v(xcore.xsampler.xp.boot) v(xcore.xsampler.xp.control)
 + v(xcore.xsampler.xp.well) v(xcore.xsampler.xp.middle)
 + v(xcore.xsampler.xn.gate) v(xcore.xsampler.xn.boot) v(xcore.xsampler.xn.control)
-+ v(xcore.xsampler.xn.well) v(xcore.xsampler.xn.middle)
++ v(xcore.xsampler.xn.well) v(xcore.xsampler.xn.middle) i(vdd) i(vrefsrc) v(vrefsrc)
 * ngspice drops trtol to 1 once XSPICE devices are present, which doubles the
 * run time here with no change in the codes. The usual 7 is restored. The
 * 25 ns maximum step keeps margin against the stalls in the isolated well
@@ -118,6 +118,17 @@ foreach side p n
   let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
 end
 meas tran sampler_vmax max sampler_worst
+* ANALOG POWER
+* Supply and reference power of everything but the logic, which runs in
+* d_cosim and draws nothing, over conversions 1 and 2 (rising sample edges
+* 2 to 4 after release).
+meas tran t_power_start when v(xcore.sample)=$&vhalf rise=2 td=$&t_release
+meas tran t_power_stop when v(xcore.sample)=$&vhalf rise=4 td=$&t_release
+let p_supplies = -v(vdd) * i(vdd) - v(vrefsrc) * i(vrefsrc)
+meas tran e_analog integ p_supplies from=$&t_power_start to=$&t_power_stop
+let analog_uw = 1e6 * e_analog / (t_power_stop - t_power_start)
+print analog_uw
+
 print adc_f_exc adc_i_exc adc_phi_exc adc_re adc_ri adc_cm adc_vref adc_conversions
 
 linearize v(valid) v(phase1) v(phase0) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

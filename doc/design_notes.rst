@@ -120,6 +120,19 @@ Gate tunnelling of the input pair
    while the plates are far apart. It is not fixed. A self-timed shut-off of
    the pair after the decision would remove it.
 
+Power bench does not finish
+   The power bench runs the Yosys-mapped logic on transistors, about 1,550
+   devices on top of the converter, at about 0.2 s a time point. It stops
+   with "timestep too small" at a clock edge: at 56.7 us with 100 ns steps,
+   at 19.2 us with 25 ns, and at 45 us from a DC start, on the clock, vref or
+   tissue nodes. Ramps of 100 ns and more stop in the isolated well diode as
+   vdd passes 0.2 to 0.3 V. gmin 1e-10, itl4 100, trap, reltol 1e-3, abstol
+   1e-10 and chgtol 1e-13 did not help. The mapped logic alone stops at the
+   first clock edge after reset with 100 ns steps and runs through 20 us with
+   5 ns steps, which would take about an hour for the whole window. The row
+   stays open. The adc bench prints ``analog_uw``, the supply and reference
+   power of everything but the logic over the same window.
+
 Logic mapping
 -------------
 

@@ -29,7 +29,7 @@ release, or the release that brings it.
        through reset, so conversion 0 reads about 512.
      - Serious
      - Reset is the hold state, the charger works in a static hold, and the
-       bench holds reset for eight clock cycles with the clock running.
+       bench holds reset for about eight clock cycles with the clock running.
      - ``benches/adc.sp`` uses conversion 0 and prints ``boot_v`` at the first
        sampling edge. The Icarus reset test comes with the logic bench.
    * - DR3

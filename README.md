@@ -17,9 +17,39 @@ millivolt-iq-sar is a 10-bit, 40 kS/s differential SAR ADC in IHP SG13G2 (sg13_l
                           code[9:0], valid, phase[1:0] ---> iqsar reformatter (Python)
 ```
 
+## Interface
+
+| Port | Direction | Description |
+|---|---|---|
+| vinp, vinn | analog in | Differential input, 0 to 1.0 V each around 0.5 V, full scale +-1.0 V differential (1 LSB = 1.953 mV) |
+| vref | supply | 1.0 V reference for the CDAC drivers |
+| vdd, vss | supply | 1.08 to 1.32 V |
+| clk | in | 640 kHz, 16 cycles a conversion, so 40 kS/s |
+| rst_n | in | Active low. Reset is the hold state, in which the boot capacitors charge |
+| code[9:0] | out | Offset binary, D = 512 + vd/LSB |
+| valid | out | High for one clock cycle when code and phase are loaded |
+| phase[1:0] | out | Conversion index mod 4, which selects p, -q, -p or q in the reformatter |
+
+The input is sampled on the falling clk edge of cycle 4, which is also the phase reference of the reformatter. The comparator decides while clk is high in cycles 5 to 14, and the code is loaded in cycle 15. The Python package `iqsar` turns each group of four codes into p and q, removes the offset over the sign pairs and returns the magnitude and phase against the excitation current.
+
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic: the hand-written transistor netlists with estimated wire loads, the RTL in d_cosim (the power bench runs the Yosys-mapped logic on transistors instead). Nothing is drawn or extracted yet, and the model does not exist yet. Each row was made by `signoff sim signoff/millivolt_iq_sar.toml BENCH`, which runs the bench at the row's corners, and is checked again by `signoff run` in CI.
+
+| Figure | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Magnitude error, tissue 358 ohm at -10.3 deg, 16 conversions | 2 % | 0.26 % | 0.03 % | 0.33 % | adc |
+| Phase error, same run | 1 deg | 0.24 deg | 0.37 deg | 0.24 deg | adc |
+| Magnitude error, 3 fixed-seed mismatch samples at tt | 2 % | 0.29 to 0.42 % | | | adc |
+| Phase error, 3 fixed-seed mismatch samples at tt | 1 deg | 0.16 to 0.25 deg | | | adc |
+| Hold-mode feedthrough, full-scale 250 kHz | -60 dB | -104.6 dB | -148.2 dB | -71.8 dB | feedthrough |
+| THD, full-scale 31/128 MHz held at 1 MS/s | -64 dBc | | -101.0 dBc | | thd |
+| Droop over one conversion, full-scale DC (stretch) | 0.5 LSB | 0.14 LSB | | 7.1 LSB, missed | droop |
+| Total supply and reference power at 40 kS/s | 10 uW | POWER_TT | | | power |
+
+The adc bench also prints the boot capacitor voltage at the first sampling edge (`boot_v`, 1.03 V at tt, 1.00 V at fast) and the largest voltage across any two terminals of a sampler device (`sampler_vmax`, 1.37 V at tt and 1.45 V at fast, against 1.65 V). Open items, among them the droop miss at fast and every part not built yet, are listed in `signoff/pending`, which CI prints.
+
+The whole-converter run (420 us, 16 conversions) took 4.6 CPU minutes at slow and 4.4 at fast on this machine, one ngspice thread each, against a budget of 8. This is a measurement, not a timed test.
 
 ## Running it
 

@@ -45,11 +45,14 @@ Every figure below comes from the schematic: the hand-written transistor netlist
 | Hold-mode feedthrough, full-scale 250 kHz | -60 dB | -104.6 dB | -148.2 dB | -71.8 dB | feedthrough |
 | THD, full-scale 31/128 MHz held at 1 MS/s | -64 dBc | | -101.0 dBc | | thd |
 | Droop over one conversion, full-scale DC (stretch) | 0.5 LSB | 0.14 LSB | | 7.1 LSB, missed | droop |
-| Total supply and reference power at 40 kS/s | 10 uW | POWER_TT | | | power |
+| Total supply and reference power at 40 kS/s | 10 uW | not measured, open | | | power |
+| Supply and reference power without the logic (logic in d_cosim) | | 0.67 uW | | | adc (analog_uw) |
 
 The adc bench also prints the boot capacitor voltage at the first sampling edge (`boot_v`, 1.03 V at tt, 1.00 V at fast) and the largest voltage across any two terminals of a sampler device (`sampler_vmax`, 1.37 V at tt and 1.45 V at fast, against 1.65 V). Open items, among them the droop miss at fast and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
-The whole-converter run (420 us, 16 conversions) took 4.6 CPU minutes at slow and 4.4 at fast on this machine, one ngspice thread each, against a budget of 8. This is a measurement, not a timed test.
+The power bench, which runs the Yosys-mapped logic on transistors, does not finish yet: ngspice stops at a clock edge (doc/design_notes.rst). The converter without its logic draws 0.67 uW over the same window, so the logic has about 9 uW of the budget left.
+
+The whole-converter run (420 us, 16 conversions) took 4.4 CPU minutes at tt, 4.6 at slow and 4.4 at fast on this machine, one ngspice thread each, against a budget of 8. This is a measurement, not a timed test.
 
 ## Running it
 

@@ -68,9 +68,7 @@ save v(xcore.sample) v(valid) v(phase1) v(phase0) v(code9) v(code8) v(code7) v(c
 + v(xcore.xsampler.xn.gate) v(xcore.xsampler.xn.boot) v(xcore.xsampler.xn.control)
 + v(xcore.xsampler.xn.well) v(xcore.xsampler.xn.middle) i(vdd) i(vrefsrc) v(vrefsrc)
 * ngspice drops trtol to 1 once XSPICE devices are present, which doubles the
-* run time here with no change in the codes. The usual 7 is restored. The
-* 25 ns maximum step keeps margin against the stalls in the isolated well
-* diodes of the sampler that gmin=1e-10 cures (design notes).
+* run time here with no change in the codes. The usual 7 is restored.
 set xtrtol=7
 tran 50n 420u 0 25n
 

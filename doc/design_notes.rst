@@ -35,21 +35,27 @@ Solver stalls on the held plates
    set for every bench in ``signoff/millivolt_iq_sar.toml``. It drains about
    0.5 pA from a plate at 0.5 V, about 3 uV over a conversion.
 
-Stalls in the isolated well diode
-   The sampler's isolated p-wells bring the kit's deep n-well diodes, whose
-   main junction has a 500 kohm series resistance and no capacitance. The adc
-   bench stopped with "timestep too small" in that diode at the start of a
-   comparator evaluation, at 355 us at tt and at 339 us at slow, on the same
-   step every time. A 25 ns maximum step cured tt but not slow. maxord=2,
-   tighter abstol or vntol, and dropping rshunt did not help. ``gmin=1e-10``
-   did, at 4 % more time points. ngspice adds gmin to its own diodes but not
-   to the PSP transistors, which run as OSDI models (an off NMOS drew the same
-   current with gmin at 1e-12 and 1e-10), so no floating plate is loaded. The
-   diodes' extra 0.1 nS costs about 2 nW. The option is set for every bench,
-   and the d_cosim decks keep the 25 ns step as margin. The power bench also
-   stopped in that diode as vdd passed 0.2 to 0.3 V, for any ramp of 100 ns or
-   more, with or without gmin. Its window starts at conversion 1, so it ramps
-   in 20 ns. The adc bench keeps its 1 us ramp, which runs through.
+Transient stalls in close decisions
+   The adc bench stopped with "timestep too small" a few nanoseconds into a
+   comparator evaluation, once in five or six runs, on a different step for
+   each corner and mismatch sample (355 us at tt, 339 us at slow, 88 us in a
+   mismatch sample). The step fell to 3e-20 s, and ngspice named a deep n-well
+   diode of the sampler's isolated p-wells, or no device at all. Tolerances,
+   maxord, trap, gmin and smaller steps each moved the stop without removing
+   it. The cause was the bridge from the comparator outputs into the logic,
+   whose single threshold (in_low = in_high = vdd/2) let an output that
+   crossed it slowly in a close decision toggle the logic input at every
+   solver iteration. With a band from 30 to 70 % of vdd the three runs that
+   had stopped all ran through. We keep ``gmin=1e-10``, which conditions the
+   kit's diodes and does not reach the PSP transistors (OSDI models: an off
+   NMOS drew the same current with gmin at 1e-12 and 1e-10), so no floating
+   plate is loaded, and the 25 ns maximum step.
+
+Power bench supply ramp
+   The power bench stopped in the isolated well diode as vdd passed 0.2 to
+   0.3 V, for any ramp of 100 ns or more, with or without gmin. Its window
+   starts at conversion 1, so it ramps in 20 ns. The adc bench keeps its 1 us
+   ramp, which runs through.
 
 Excitation before the supplies
    The tissue current ran from t = 0, so vinp sat at 1.0 V while vdd was

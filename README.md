@@ -34,7 +34,7 @@ The input is sampled on the falling clk edge of cycle 4, which is also the phase
 
 ## Results
 
-Every figure below comes from the schematic: the hand-written transistor netlists with estimated wire loads, the RTL in d_cosim (the power bench runs the Yosys-mapped logic on transistors instead). Nothing is drawn or extracted yet, and the model does not exist yet. Each row was made by `signoff sim signoff/millivolt_iq_sar.toml BENCH`, which runs the bench at the row's corners, and is checked again by `signoff run` in CI.
+Every figure below comes from the schematic: the hand-written transistor netlists with estimated wire loads, the RTL in d_cosim (the power bench runs the Yosys-mapped logic on transistors instead). Nothing is drawn or extracted yet, and the model does not exist yet. Each row was made by `signoff sim signoff/millivolt_iq_sar.toml BENCH`, which runs the bench at the row's corners (the droop figure at tt with `--corner tt`), and is checked again by `signoff run` in CI.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -48,11 +48,11 @@ Every figure below comes from the schematic: the hand-written transistor netlist
 | Total supply and reference power at 40 kS/s | 10 uW | not measured, open | | | power |
 | Supply and reference power without the logic (logic in d_cosim) | | 0.67 uW | | | adc (analog_uw) |
 
-The adc bench also prints the boot capacitor voltage at the first sampling edge (`boot_v`, 1.03 V at tt, 1.00 V at fast) and the largest voltage across any two terminals of a sampler device (`sampler_vmax`, 1.37 V at tt and 1.45 V at fast, against 1.65 V). Open items, among them the droop miss at fast and every part not built yet, are listed in `signoff/pending`, which CI prints.
+The adc bench also prints the boot capacitor voltage at the first sampling edge (`boot_v`, 1.03 V at tt, 0.95 V at slow and 1.00 V at fast) and the largest voltage across any two terminals of a sampler device (`sampler_vmax`, 1.37 V at tt, 1.31 V at slow and 1.45 V at fast, against 1.65 V). Open items, among them the droop miss at fast and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
-The power bench, which runs the Yosys-mapped logic on transistors, does not finish yet: ngspice stops at a clock edge (doc/design_notes.rst). The converter without its logic draws 0.67 uW over the same window, so the logic has about 9 uW of the budget left.
+The power bench, which runs the Yosys-mapped logic on transistors, does not finish yet: ngspice stops at a clock edge (doc/design_notes.rst). The converter without its logic draws 0.67 uW over the same window at tt (1.96 uW at fast, 70 C), so the logic has about 9 uW of the budget left.
 
-The whole-converter run (420 us, 16 conversions) took 4.4 CPU minutes at tt, 4.6 at slow and 4.4 at fast on this machine, one ngspice thread each, against a budget of 8. This is a measurement, not a timed test.
+The whole-converter run (420 us, 16 conversions) took 4.4 CPU minutes at tt, 4.6 at slow and 4.1 at fast on this machine, one ngspice thread each, against a budget of 8. This is a measurement, not a timed test.
 
 ## Running it
 

@@ -35,21 +35,39 @@ Solver stalls on the held plates
    set for every bench in ``signoff/millivolt_iq_sar.toml``. It drains about
    0.5 pA from a plate at 0.5 V, about 3 uV over a conversion.
 
-Transient stalls in close decisions
+Transient stalls in comparator decisions
    The adc bench stopped with "timestep too small" a few nanoseconds into a
-   comparator evaluation, once in five or six runs, on a different step for
-   each corner and mismatch sample (355 us at tt, 339 us at slow, 88 us in a
-   mismatch sample). The step fell to 3e-20 s, and ngspice named a deep n-well
-   diode of the sampler's isolated p-wells, or no device at all. Tolerances,
-   maxord, trap, gmin and smaller steps each moved the stop without removing
-   it. The cause was the bridge from the comparator outputs into the logic,
-   whose single threshold (in_low = in_high = vdd/2) let an output that
-   crossed it slowly in a close decision toggle the logic input at every
-   solver iteration. With a band from 30 to 70 % of vdd the three runs that
-   had stopped all ran through. We keep ``gmin=1e-10``, which conditions the
-   kit's diodes and does not reach the PSP transistors (OSDI models: an off
-   NMOS drew the same current with gmin at 1e-12 and 1e-10), so no floating
-   plate is loaded, and the 25 ns maximum step.
+   comparator evaluation, once in five or six runs, on a fixed step for each
+   corner and mismatch sample (355 us at tt, 339 us at slow, 87.9 us in
+   mismatch sample 2). The step fell to 3e-20 s, and ngspice named a deep
+   n-well diode of the sampler's isolated p-wells, or no device at all. The
+   diode's convergence test only reports the first diode that has not
+   converged, so it need not be the cause.
+
+   - maxord=2, tighter abstol or vntol, chgtol, itl4=100 and dropping rshunt
+     did not help.
+   - ``gmin=1e-10`` cleared the stops at tt and slow but not the one in
+     sample 2, and 1e-9 left two of ten runs stopped. gmin stays at 1e-10. It
+     conditions the kit's diodes and does not reach the PSP transistors,
+     which run as OSDI models (an off NMOS drew the same current with gmin at
+     1e-12 and 1e-10), so it loads no floating plate.
+   - A 30 to 70 % band on the bridges into the logic seemed to help, but only
+     because it also sat on the clock, where Icarus counted 0 to x and x to 1
+     as two edges and the timing shifted. With the band on the comparator
+     inputs alone, sample 2 stopped on the same step. It was taken out.
+   - A 10 ns maximum step still stopped sample 2 (at 160 us).
+   - Trapezoidal integration, trtol 3 and trtol 1 each ran both stopped
+     samples through to 200 us. Over seven more runs, trap stopped one and
+     broke two with "time reversal" errors from the Icarus interface, and
+     moved the phase at tt to 0.48 deg. trtol 3 stopped one of six mismatch
+     runs (sample 1 at 310 us, no device named).
+
+   The stops all fall in regeneration, when the comparator outputs cross
+   into the co-simulation, and the Icarus side cannot go back in time. The
+   likely cause is an analog step rejected after that event, which leaves the
+   solver no room to retreat. The benches keep gear with trtol 7 and a 25 ns
+   step, under which tt, slow, fast and mismatch samples 1 and 3 run, and
+   sample 2 stays open in ``signoff/pending``.
 
 Power bench supply ramp
    The power bench stopped in the isolated well diode as vdd passed 0.2 to

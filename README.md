@@ -40,8 +40,8 @@ Every figure below comes from the schematic: the hand-written transistor netlist
 |---|---|---|---|---|---|
 | Magnitude error, tissue 358 ohm at -10.3 deg, 16 conversions | 2 % | 0.26 % | 0.03 % | 0.33 % | adc |
 | Phase error, same run | 1 deg | 0.24 deg | 0.37 deg | 0.24 deg | adc |
-| Magnitude error, 3 fixed-seed mismatch samples at tt | 2 % | 0.29 to 0.42 % | | | adc |
-| Phase error, 3 fixed-seed mismatch samples at tt | 1 deg | 0.16 to 0.25 deg | | | adc |
+| Magnitude error, fixed-seed mismatch samples 1 and 3 at tt (sample 2 does not finish, open) | 2 % | 0.29, 0.42 % | | | adc |
+| Phase error, same samples | 1 deg | 0.16, 0.18 deg | | | adc |
 | Hold-mode feedthrough, full-scale 250 kHz | -60 dB | -104.6 dB | -148.2 dB | -71.8 dB | feedthrough |
 | THD, full-scale 31/128 MHz held at 1 MS/s | -64 dBc | | -101.0 dBc | | thd |
 | Droop over one conversion, full-scale DC (stretch) | 0.5 LSB | 0.14 LSB | | 7.1 LSB, missed | droop |
@@ -49,6 +49,8 @@ Every figure below comes from the schematic: the hand-written transistor netlist
 | Supply and reference power without the logic (logic in d_cosim) | | 0.67 uW | | | adc (analog_uw) |
 
 The adc bench also prints the boot capacitor voltage at the first sampling edge (`boot_v`, 1.03 V at tt, 0.95 V at slow and 1.00 V at fast) and the largest voltage across any two terminals of a sampler device (`sampler_vmax`, 1.37 V at tt, 1.31 V at slow and 1.45 V at fast, against 1.65 V). Open items, among them the droop miss at fast and every part not built yet, are listed in `signoff/pending`, which CI prints.
+
+About one whole-converter run in six stops in ngspice with "timestep too small" a few nanoseconds into a comparator decision, on a fixed step for each corner and mismatch sample. Mismatch sample 2 at tt is one of them, so the two mismatch rows are open (doc/design_notes.rst).
 
 The power bench, which runs the Yosys-mapped logic on transistors, does not finish yet: ngspice stops at a clock edge (doc/design_notes.rst). The converter without its logic draws 0.67 uW over the same window at tt (1.96 uW at fast, 70 C), so the logic has about 9 uW of the budget left.
 

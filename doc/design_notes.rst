@@ -62,10 +62,13 @@ Transient stalls in comparator decisions
      moved the phase at tt to 0.48 deg. trtol 3 stopped one of six mismatch
      runs (sample 1 at 310 us, no device named).
 
-   The stops all fall in regeneration, when the comparator outputs cross
-   into the co-simulation, and the Icarus side cannot go back in time. The
-   likely cause is an analog step rejected after that event, which leaves the
-   solver no room to retreat. The benches keep gear with trtol 7 and a 25 ns
+   - The stops all fall in regeneration, when the comparator outputs cross
+     into the co-simulation, whose Icarus side cannot go back in time. A
+     100 ns delay on the comparator's bridge into the logic (the logic reads
+     the decision 781 ns later) left both stops on the same steps, so the
+     stop lies in the analog solution itself. The delay was not kept.
+
+   The cause is still open. The benches keep gear with trtol 7 and a 25 ns
    step, under which tt, slow, fast and mismatch samples 1 and 3 run, and
    sample 2 stays open in ``signoff/pending``.
 

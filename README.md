@@ -54,7 +54,7 @@ About one whole-converter run in six stops in ngspice with "timestep too small" 
 
 The power bench, which runs the Yosys-mapped logic on transistors, does not finish yet: ngspice stops at a clock edge (doc/design_notes.rst). The converter without its logic draws 0.67 uW over the same window at tt (1.96 uW at fast, 70 C), so the logic has about 9 uW of the budget left.
 
-The whole-converter run (420 us, 16 conversions) took 4.4 CPU minutes at tt, 4.6 at slow and 4.1 at fast on this machine, one ngspice thread each, against a budget of 8. This is a measurement, not a timed test.
+The whole-converter run (420 us, 16 conversions, `signoff sim signoff/millivolt_iq_sar.toml adc --corner X --samples 0`) took 4.4 CPU minutes at tt, 4.6 at slow and 4.1 at fast on this machine, one ngspice thread each, against a budget of 8. This is a measurement, not a timed test.
 
 ## Running it
 

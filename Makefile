@@ -25,11 +25,14 @@ pytest:
 
 signoff: all
 	mkdir -p $(BUILD)
-	@status=0; for config in $(CONFIGS); do \
+	@status=0; count=0; for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \
+	    count=$$((count + 1)); \
 	    signoff run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log; \
 	    tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
-	done; exit $$status
+	done; \
+	[ $$count -gt 0 ] || { echo "no configuration in signoff/"; status=1; }; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -13,7 +13,6 @@ dfflibmap -liberty $liberty
 abc -liberty $liberty
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 opt_clean -purge
-setundef -zero
 stat -liberty $liberty
 check -assert
 

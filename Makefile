@@ -6,7 +6,10 @@ MAPPED := $(BUILD)/logic/sar_control_mapped.spice
 STDLIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all test pytest signoff clean
+SWEEP  := $(BUILD)/sweep
+JOBS   ?= 4
+
+.PHONY: all test pytest signoff sweep clean
 
 all: $(COSIM) $(MAPPED)
 
@@ -33,6 +36,21 @@ signoff: all
 	done; \
 	[ $$count -gt 0 ] || { echo "no configuration in signoff/"; status=1; }; \
 	exit $$status
+
+# Recorded outside CI. Every run is kept in doc/sweeps.rst, failures too.
+sweep: all
+	rm -rf $(SWEEP) && mkdir -p $(SWEEP)
+	-signoff sim signoff/millivolt_iq_sar.toml adc --corner tt --samples 10 -j $(JOBS) \
+	    --out $(SWEEP)/tt_mismatch > $(SWEEP)/tt_mismatch.log 2>&1
+	-signoff sim signoff/millivolt_iq_sar.toml adc --corner slow --samples 10 -j $(JOBS) \
+	    --out $(SWEEP)/slow_mismatch > $(SWEEP)/slow_mismatch.log 2>&1
+	while read name re ri cm phase; do \
+	    sed -e "s/^\.param re=.*/.param re=$$re ri=$$ri cm=$$cm/" -e "s/phi_exc=-37/phi_exc=$$phase/" \
+	        benches/adc.sp > $(SWEEP)/adc_$$name.sp; \
+	    signoff sim -D adc_deck=$(SWEEP)/adc_$$name.sp signoff/millivolt_iq_sar.toml adc --corner tt \
+	        --samples 0 --out $(SWEEP)/$$name > $(SWEEP)/$$name.log 2>&1 & \
+	done < benches/sweep_tissues.txt; wait
+	$(PYTHON) scripts/sweep_table.py $(SWEEP) benches/sweep_tissues.txt > doc/sweeps.rst
 
 clean:
 	rm -rf $(BUILD)

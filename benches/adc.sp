@@ -7,6 +7,7 @@ millivolt-iq-sar whole converter on a tissue model, 16 conversions after reset
 .param t_clock_on=2u t_release=14.1u
 
 .include $ROOT/circuits/sar_core.spice
+.include $ROOT/benches/evaluation_guard.spice
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -50,17 +51,35 @@ aobserve [valid_d phase1_d phase0_d code9_d code8_d code7_d code6_d code5_d code
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 .model to_record dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
 
+* STEP GUARDS
+* reset_sync releases on the second rising clk edge after rst_n, and cycle 0
+* of conversion 0 begins on the third. The comparator evaluates in cycles 5
+* to 14 of every conversion.
+.param t_cycle0={t_clock_on + (floor((t_release - t_clock_on)/tclk) + 3)*tclk}
+xguard5 evaluation_guard delay={t_cycle0 + 5*tclk} period={16*tclk}
+xguard6 evaluation_guard delay={t_cycle0 + 6*tclk} period={16*tclk}
+xguard7 evaluation_guard delay={t_cycle0 + 7*tclk} period={16*tclk}
+xguard8 evaluation_guard delay={t_cycle0 + 8*tclk} period={16*tclk}
+xguard9 evaluation_guard delay={t_cycle0 + 9*tclk} period={16*tclk}
+xguard10 evaluation_guard delay={t_cycle0 + 10*tclk} period={16*tclk}
+xguard11 evaluation_guard delay={t_cycle0 + 11*tclk} period={16*tclk}
+xguard12 evaluation_guard delay={t_cycle0 + 12*tclk} period={16*tclk}
+xguard13 evaluation_guard delay={t_cycle0 + 13*tclk} period={16*tclk}
+xguard14 evaluation_guard delay={t_cycle0 + 14*tclk} period={16*tclk}
+
 * CONVERTER
 xcore vinp vinn sample_l cclk_l dac0_l dac1_l dac2_l dac3_l dac4_l dac5_l dac6_l dac7_l dac8_l dac9_l
 + comp_p comp_n vref vdd 0 sar_core
 
 * FIGURES FOR THE REFORMATTER
 .csparam adc_f_exc={f_exc} adc_i_exc={i_exc} adc_phi_exc={phi_exc}
-.csparam adc_re={re} adc_ri={ri} adc_cm={cm} adc_vref={vref} adc_conversions=16
-.csparam vhalf={vdd/2} t_release={t_release}
+.param conversions=16
+.csparam adc_re={re} adc_ri={ri} adc_cm={cm} adc_vref={vref} adc_conversions={conversions}
+.csparam vhalf={vdd/2} vedge={0.9*vdd} t_release={t_release} evaluations={10*conversions}
 
 .control
-save v(xcore.sample) v(valid) v(phase1) v(phase0) v(code9) v(code8) v(code7) v(code6) v(code5)
+save v(xcore.comp_clk) v(xcore.xcomparator.lp) v(xcore.xcomparator.ln)
++ v(xcore.sample) v(valid) v(phase1) v(phase0) v(code9) v(code8) v(code7) v(code6) v(code5)
 + v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(vinp) v(vinn) v(xcore.topp) v(xcore.topn) v(xcore.sample) v(vdd)
 + v(xcore.xsampler.xp.gate) v(xcore.xsampler.xp.boot) v(xcore.xsampler.xp.control)
@@ -71,6 +90,23 @@ save v(xcore.sample) v(valid) v(phase1) v(phase0) v(code9) v(code8) v(code7) v(c
 * run time here with no change in the codes. The usual 7 is restored.
 set xtrtol=7
 tran 50n 420u 0 25n
+
+* UNDECIDED EVALUATIONS
+* An evaluation is undecided when lp and ln are less than vdd/2 apart at the
+* falling edge of the comparator clock, read where comp_clk has fallen to
+* 0.9 vdd, before the reset devices start. A missing edge fails the measure,
+* and with it the run.
+let latch = abs(v(xcore.xcomparator.lp) - v(xcore.xcomparator.ln))
+let undecided = 0
+let evaluation = 1
+repeat $&evaluations
+  meas tran latch_end find latch when v(xcore.comp_clk)=$&vedge fall=$&evaluation
+  if latch_end < vhalf
+    let undecided = undecided + 1
+  end
+  let evaluation = evaluation + 1
+end
+print undecided
 
 * Measured here, not by .meas cards, because linearize would run those again
 * on its own plot, where the converter's nodes are gone.

@@ -8,6 +8,7 @@ millivolt-iq-sar droop of the held input over one real conversion each way
 .param t_turn={t_release + 19*tclk}
 
 .include $ROOT/circuits/sar_core.spice
+.include $ROOT/benches/evaluation_guard.spice
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -38,6 +39,22 @@ abridgeout [sample_d cclk_d dac9_d dac8_d dac7_d dac6_d dac5_d dac4_d dac3_d dac
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sar_control.vvp"] delay=150p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
+* STEP GUARDS
+* reset_sync releases on the second rising clk edge after rst_n, and cycle 0
+* of conversion 0 begins on the third. The comparator evaluates in cycles 5
+* to 14 of every conversion.
+.param t_cycle0={t_clock_on + (floor((t_release - t_clock_on)/tclk) + 3)*tclk}
+xguard5 evaluation_guard delay={t_cycle0 + 5*tclk} period={16*tclk}
+xguard6 evaluation_guard delay={t_cycle0 + 6*tclk} period={16*tclk}
+xguard7 evaluation_guard delay={t_cycle0 + 7*tclk} period={16*tclk}
+xguard8 evaluation_guard delay={t_cycle0 + 8*tclk} period={16*tclk}
+xguard9 evaluation_guard delay={t_cycle0 + 9*tclk} period={16*tclk}
+xguard10 evaluation_guard delay={t_cycle0 + 10*tclk} period={16*tclk}
+xguard11 evaluation_guard delay={t_cycle0 + 11*tclk} period={16*tclk}
+xguard12 evaluation_guard delay={t_cycle0 + 12*tclk} period={16*tclk}
+xguard13 evaluation_guard delay={t_cycle0 + 13*tclk} period={16*tclk}
+xguard14 evaluation_guard delay={t_cycle0 + 14*tclk} period={16*tclk}
+
 * CONVERTER
 xcore vinp vinn sample_l cclk_l dac0_l dac1_l dac2_l dac3_l dac4_l dac5_l dac6_l dac7_l dac8_l dac9_l
 + comp_p comp_n vref vdd 0 sar_core
@@ -45,13 +62,29 @@ xcore vinp vinn sample_l cclk_l dac0_l dac1_l dac2_l dac3_l dac4_l dac5_l dac6_l
 * The plates are read 100 ns after the sampling edge, while the DAC is still
 * in the sample state, and again 500 ns after the DAC returns to it on the
 * falling edge of cycle 15 (11 cycles after the sampling edge).
-.csparam vhalf={vdd/2} t_release={t_release} lsb={vref/512}
+.csparam vhalf={vdd/2} vedge={0.9*vdd} t_release={t_release} lsb={vref/512}
 .csparam t_settle=100n t_return={11*tclk + 500n}
+.csparam evaluations=20
 
 .control
 save v(xcore.sample) v(xcore.topp) v(xcore.topn)
++ v(xcore.comp_clk) v(xcore.xcomparator.lp) v(xcore.xcomparator.ln)
 set xtrtol=7
 tran 50n 70u 0 25n
+
+* UNDECIDED EVALUATIONS
+* Both conversions, as in the adc bench
+let latch = abs(v(xcore.xcomparator.lp) - v(xcore.xcomparator.ln))
+let undecided = 0
+let evaluation = 1
+repeat $&evaluations
+  meas tran latch_end find latch when v(xcore.comp_clk)=$&vedge fall=$&evaluation
+  if latch_end < vhalf
+    let undecided = undecided + 1
+  end
+  let evaluation = evaluation + 1
+end
+print undecided
 
 meas tran t_first when v(xcore.sample)=$&vhalf fall=1 td=$&t_release
 meas tran t_second when v(xcore.sample)=$&vhalf fall=2 td=$&t_release

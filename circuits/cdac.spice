@@ -32,10 +32,13 @@ xwp topp vss cparasitic c=5f                        $ top-plate bus across the a
 xwn topn vss cparasitic c=5f
 .ends cdac
 
-* A group of units drawn as one cap_cmim strip. The strip has the area and the
-* perimeter of units 1.5 um squares exactly, so its capacitance, fringe and
-* area mismatch equal those of the unit array. One instance per bit keeps the
-* bits' mismatch draws independent, which m copies would not.
+* A group of units simulated as one cap_cmim strip. The strip has the area
+* and the perimeter of units 1.5 um squares exactly, so its capacitance,
+* fringe and area mismatch equal those of the unit array. It is the
+* electrical equivalent of the drawn units, not a drawable device: the strips
+* of 2 to 512 units are 0.75 to 0.88 um wide, under the MIM minimum width of
+* 1.14 um, and the layout places 2^i unit capacitors instead. One instance per
+* bit keeps the bits' mismatch draws independent, which m copies would not.
 .subckt cdac_unit_group top bottom units=1
 xc top bottom cap_cmim
 + l={(3*units + sqrt(9*units*units - 9*units))/2 * 1u}

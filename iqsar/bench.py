@@ -211,12 +211,14 @@ def adc_figures(folder):
     voltage = reformat.phasor(codes, phases, scalars["adc_vref"])
     measured = reformat.impedance(voltage, scalars["adc_i_exc"], scalars["adc_phi_exc"], t_first, frequency)
     tissue = reformat.tissue_impedance(scalars["adc_re"], scalars["adc_ri"], scalars["adc_cm"], frequency)
-    magnitude_error, phase_error = reformat.impedance_errors(measured, tissue)
+    magnitude_error, phase_error = reformat.signed_impedance_errors(measured, tissue)
     return {
         "magnitude_ohm": abs(measured),
         "phase_deg": reformat.phase_degrees(measured),
-        "magnitude_error_pct": magnitude_error,
-        "phase_error_deg": phase_error,
+        "magnitude_error_pct": abs(magnitude_error),
+        "phase_error_deg": abs(phase_error),
+        "magnitude_error_signed_pct": magnitude_error,
+        "phase_error_signed_deg": phase_error,
     }
 
 

@@ -112,10 +112,18 @@ def tissue_impedance(re, ri, cm, frequency=F0):
     return re * branch / (re + branch)
 
 
-def impedance_errors(measured, reference):
-    """Return (magnitude error in percent, phase error in degrees), both as absolute values."""
+def signed_impedance_errors(measured, reference):
+    """Return (magnitude error in percent, phase error in degrees), measured less reference.
+
+    A tracking lag makes the phase error negative."""
     if abs(reference) == 0:
         raise RecordError("reference impedance is zero")
-    magnitude_error = abs(100 * (abs(measured) - abs(reference)) / abs(reference))
-    phase_error = abs(wrap_degrees(phase_degrees(measured) - phase_degrees(reference)))
+    magnitude_error = 100 * (abs(measured) - abs(reference)) / abs(reference)
+    phase_error = wrap_degrees(phase_degrees(measured) - phase_degrees(reference))
     return magnitude_error, phase_error
+
+
+def impedance_errors(measured, reference):
+    """Return (magnitude error in percent, phase error in degrees), both as absolute values."""
+    magnitude_error, phase_error = signed_impedance_errors(measured, reference)
+    return abs(magnitude_error), abs(phase_error)

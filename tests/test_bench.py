@@ -186,6 +186,8 @@ def test_adc_errors_known(tmp_path, scale, shift_deg):
     figures = bench.adc_figures(tmp_path)
     assert figures["magnitude_error_pct"] == pytest.approx(1.5, abs=0.3)
     assert figures["phase_error_deg"] == pytest.approx(0.6, abs=0.15)
+    assert figures["magnitude_error_signed_pct"] == pytest.approx(100 * (scale - 1), abs=0.3)
+    assert figures["phase_error_signed_deg"] == pytest.approx(shift_deg, abs=0.15)
 
 
 def test_adc_uses_first_conversions(tmp_path):

@@ -84,6 +84,21 @@ def test_impedance_errors_are_absolute(scale, shift_deg):
     assert phase_error == pytest.approx(0.5, abs=1e-9)
 
 
+@pytest.mark.parametrize("scale, shift_deg", [(1.02, 0.5), (0.98, -0.5)])
+def test_signed_errors_keep_their_sign(scale, shift_deg):
+    measured = TISSUE * scale * complex(math.cos(math.radians(shift_deg)), math.sin(math.radians(shift_deg)))
+    magnitude_error, phase_error = reformat.signed_impedance_errors(measured, TISSUE)
+    assert magnitude_error == pytest.approx(100 * (scale - 1), abs=1e-9)
+    assert phase_error == pytest.approx(shift_deg, abs=1e-9)
+
+
+def test_signed_phase_error_wraps():
+    reference = complex(math.cos(math.radians(179)), math.sin(math.radians(179)))
+    measured = complex(math.cos(math.radians(-179)), math.sin(math.radians(-179)))
+    assert reformat.signed_impedance_errors(measured, reference)[1] == pytest.approx(2.0, abs=1e-9)
+    assert reformat.signed_impedance_errors(reference, measured)[1] == pytest.approx(-2.0, abs=1e-9)
+
+
 def test_phase_error_wraps():
     reference = complex(math.cos(math.radians(179)), math.sin(math.radians(179)))
     measured = complex(math.cos(math.radians(-179)), math.sin(math.radians(-179)))

@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SWEEP  := $(BUILD)/sweep
 JOBS   ?= 4
 
-.PHONY: all test pytest signoff sweep clean
+.PHONY: all test pytest signoff sweep crossings clean
 
 all: $(COSIM) $(MAPPED)
 
@@ -51,6 +51,13 @@ sweep: all
 	        --samples 0 --out $(SWEEP)/$$name > $(SWEEP)/$$name.log 2>&1 & \
 	done < benches/sweep_tissues.txt; wait
 	$(PYTHON) scripts/sweep_table.py $(SWEEP) benches/sweep_tissues.txt > doc/sweeps.rst
+
+# Each block's shortest bench at the crossings of the ranges, outside CI
+crossings: all
+	rm -rf $(BUILD)/crossings
+	-signoff sim crossings/crossings.toml feedthrough thd droop comparator -j $(JOBS) \
+	    --out $(BUILD)/crossings > $(BUILD)/crossings.log 2>&1
+	cat $(BUILD)/crossings/spec/table.md
 
 clean:
 	rm -rf $(BUILD)

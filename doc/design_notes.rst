@@ -39,38 +39,49 @@ Transient stalls in comparator decisions
    The adc bench stopped with "timestep too small" a few nanoseconds into a
    comparator evaluation, once in five or six runs, on a fixed step for each
    corner and mismatch sample (355 us at tt, 339 us at slow, 87.9 us in
-   mismatch sample 2). The step fell to 3e-20 s, and ngspice named a deep
-   n-well diode of the sampler's isolated p-wells, or no device at all. The
-   diode's convergence test only reports the first diode that has not
-   converged, so it need not be the cause.
+   mismatch sample 2). ngspice named a deep n-well diode of the sampler's
+   isolated p-wells, or no device at all, but that is only the last device
+   that limited the step. gmin, tolerances, a 10 ns maximum step, trtol,
+   trapezoidal integration and a delay on the comparator's bridge into the
+   logic each moved the stop without removing it.
 
-   - maxord=2, tighter abstol or vntol, chgtol, itl4=100 and dropping rshunt
-     did not help.
-   - ``gmin=1e-10`` cleared the stops at tt and slow but not the one in
-     sample 2, and 1e-9 left two of ten runs stopped. gmin stays at 1e-10. It
-     conditions the kit's diodes and does not reach the PSP transistors,
-     which run as OSDI models (an off NMOS drew the same current with gmin at
-     1e-12 and 1e-10), so it loads no floating plate.
-   - A 30 to 70 % band on the bridges into the logic seemed to help, but only
-     because it also sat on the clock, where Icarus counted 0 to x and x to 1
-     as two edges and the timing shifted. With the band on the comparator
-     inputs alone, sample 2 stopped on the same step. It was taken out.
-   - A 10 ns maximum step still stopped sample 2 (at 160 us).
-   - Trapezoidal integration, trtol 3 and trtol 1 each ran both stopped
-     samples through to 200 us. Over seven more runs, trap stopped one and
-     broke two with "time reversal" errors from the Icarus interface, and
-     moved the phase at tt to 0.48 deg. trtol 3 stopped one of six mismatch
-     runs (sample 1 at 310 us, no device named).
+   The cause is the integrator. Mismatch sample 2 at tt, run to 100 us with
+   a count of undecided evaluations, finished but left two evaluations
+   balanced at the falling clock edge (40.28 us and 88.72 us), with lp and
+   ln at 0.543 V and 0.551 V and xp and xn at 1.077 V for the whole high
+   phase. The steps there grew to 75 ns. Gear damps a growing mode once the
+   step is more than a few of its time constants (backward Euler beyond 2,
+   second order beyond 4), and the latch's time constant is 60 to 300 ps at
+   tt and fast and up to 1 ns at slow, measured on the comparator alone with
+   2 ps steps. With breakpoints every 20 ps through that one evaluation the
+   latch decided 6 ns after the clock edge. When such a balance breaks late,
+   Newton can land on a NaN solution, which is the stop.
 
-   - The stops all fall in regeneration, when the comparator outputs cross
-     into the co-simulation, whose Icarus side cannot go back in time. A
-     100 ns delay on the comparator's bridge into the logic (the logic reads
-     the decision 781 ns later) left both stops on the same steps, so the
-     stop lies in the analog solution itself. The delay was not kept.
+   Every bench that holds the comparator and the logic now instantiates
+   ``benches/evaluation_guard.spice`` once for each evaluation cycle. Its
+   breakpoints fall every 250 ps from 1.5 to 12 ns after the clock edge and
+   every 1 ns to 31 ns, so the step stays under about 100 ps through the
+   regeneration. The benches print ``undecided``, the evaluations whose lp
+   and ln are less than vdd/2 apart where comp_clk has fallen to 0.9 vdd,
+   and a row holds it at 0. With the guard, ``signoff sim
+   signoff/millivolt_iq_sar.toml adc --corner tt,slow,fast --samples 0``
+   gave no undecided evaluation at any corner, and mismatch sample 2 runs
+   to the end. The guard costs about 2 CPU minutes a run.
 
-   The cause is still open. The benches keep gear with trtol 7 and a 25 ns
-   step, under which tt, slow, fast and mismatch samples 1 and 3 run, and
-   sample 2 stays open in ``signoff/pending``.
+   Two attempts failed first. A 250 ps guard that repeated every clock
+   cycle gave no change at all, because its PWL repeats with the period of
+   its last vertex, which was 1 ns short of the clock period, so after 24
+   cycles it no longer covered the evaluation. The first count read the
+   latch at the measured clock edge through ``$&``, which prints six
+   digits, so beyond 100 us it read 20 ps late, after the reset had begun,
+   and counted 65 decided evaluations as undecided. The count now reads the
+   latch in the same measure that finds the edge.
+
+   The undecided evaluations had also moved the figures. They drew static
+   current for a whole high phase, so the analog power over conversions 1
+   and 2 fell from 0.67 uW to 0.38 uW at tt once they were gone, and the
+   magnitude errors at slow and fast moved from 0.03 % and 0.33 % to the
+   0.26 % of tt, with the same codes at all three corners.
 
 Power bench supply ramp
    The power bench stopped in the isolated well diode as vdd passed 0.2 to

@@ -87,3 +87,62 @@ release, or the release that brings it.
      - Minor
      - Power is averaged over conversions 1 and 2 after reset.
      - ``benches/power.sp``.
+
+A second reading of the plan found one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR11
+     - The tracking current also flows through the bottom-plate drivers, and
+       their drop is stored with the charge. Minimum-size drivers (about
+       13 kohm) would add 16 ns, or 1.5 degrees, of lag, and an unsigned
+       figure would not show that the error is a lag.
+     - Serious
+     - The drivers are scaled with their bit's capacitance, and the lag
+       budget counts them as a delay of sum(R C^2)/CT: 0.6 to 0.8 ns, or
+       0.05 to 0.07 degrees, from the on-resistances of the sample state at
+       tt, slow and fast. The adc bench prints the signed errors beside the
+       absolute ones (a lag shows as a negative phase error).
+     - ``benches/adc.sp``: phase_error_signed_deg is -0.235 to -0.242 deg
+       at tt, slow and fast, against 0.18 deg of lag through the source and
+       the switch plus the driver delay.
+
+Review of the first release
+---------------------------
+
+The first release was read against its own runs. These faults were found and
+repaired in the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - Gear integration damped the comparator's regeneration, so some
+       evaluations sat balanced for a whole high phase and about one run in
+       six stopped with "timestep too small".
+     - Serious
+     - Breakpoints every 250 ps through each regeneration
+       (``benches/evaluation_guard.spice``), and a count of undecided
+       evaluations in every bench that holds the comparator.
+     - Rows adc_undecided, adc_undecided_mismatch and droop_undecided at 0,
+       and ``make sweep`` (doc/sweeps.rst).
+   * - RV5
+     - The CDAC strips of 2 to 512 units are 0.75 to 0.88 um wide, under the
+       MIM minimum width of 1.14 um.
+     - Minor
+     - ``circuits/cdac.spice`` says that each strip is the electrical
+       equivalent of 2^i drawn units, not a drawable device.
+     - The CDAC is not drawn in this release.

@@ -116,6 +116,24 @@ foreach side p n
   let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
 end
 meas tran sampler_vmax max sampler_worst
+
+* INPUT KICK AT THE HOLD EDGE
+* The lowest of vinp and vinn within 20 ns after each sampling edge. A failed
+* edge measure voids the run, so no edge is skipped unseen.
+let vin_low = (v(vinp) + v(vinn) - abs(v(vinp) - v(vinn))) / 2
+let vin_min_mv = 1e3 * adc_vref
+let edge = 1
+while edge <= adc_conversions
+  meas tran kick_t when v(xcore.sample)=$&vhalf fall=$&edge td=$&t_release
+  let kick_t_end = kick_t + 20n
+  meas tran kick_low min vin_low from=$&kick_t to=$&kick_t_end
+  if 1e3 * kick_low < vin_min_mv
+    let vin_min_mv = 1e3 * kick_low
+  end
+  let edge = edge + 1
+end
+print vin_min_mv
+
 * ANALOG POWER
 * Supply and reference power of everything but the logic, which runs in
 * d_cosim and draws nothing, over conversions 1 and 2 (rising sample edges

@@ -68,9 +68,15 @@ Transient stalls in comparator decisions
      the decision 781 ns later) left both stops on the same steps, so the
      stop lies in the analog solution itself. The delay was not kept.
 
+   - With the sampler's negative hold bias the slow run stops at 50.4 us,
+     5.6 ns into the first decision of conversion 1, while the latch
+     regenerates and neg sits steady at -0.19 V. A hand copy of that deck
+     with a breakpoint every 10 ps from 50.4395 to 50.4495 us (a PWL source
+     on a dummy node) ran past it to 51 us.
+
    The cause is still open. The benches keep gear with trtol 7 and a 25 ns
-   step, under which tt, slow, fast and mismatch samples 1 and 3 run, and
-   sample 2 stays open in ``signoff/pending``.
+   step, under which tt and fast run, and the slow corner and mismatch
+   sample 2 stay open in ``signoff/pending``.
 
 Power bench supply ramp
    The power bench stopped in the isolated well diode as vdd passed 0.2 to
@@ -115,13 +121,59 @@ Boot PMOS gate at 1.79 V near vdd
    and leakage lifted the boot PMOS's gate while it barely conducted. An NMOS
    from that gate to the well, gated by the switch gate, now holds it.
 
+Inputs kicked at the hold edge
+   At each hold edge both inputs fell about 0.55 V for about 3 ns while the
+   switches were closing (adc bench at tt: vinn from 0.153 to -0.414 V, vinp
+   from 0.847 to 0.253 V). The n-side gate was then at 0.05 V, so an input
+   near 0 V would have reopened the off switch after the sampling instant.
+   The tissue model holds the input common mode only through 200 kohm, and
+   the inputs carried no capacitance but the sampler's own devices, so the
+   turn-off charge of xsw and xin (channel and overlap, about 10 fC a side)
+   moved them freely. Delaying the well pull-down until the gate was low left
+   the kick unchanged, so the boot bottom on vin through xin was not the path.
+   A 480 fF cap_cmim from each input to vss now takes that charge. The adc
+   bench prints ``vin_min_mv``, the lowest input within 20 ns after any
+   sampling edge (``signoff sim signoff/millivolt_iq_sar.toml adc --corner tt
+   --samples 0``). It was -414.3 mV at tt with the earlier sampler and is
+   127.7 mV at tt and 124.1 mV at fast now, with no input below about
+   0.15 V before the edges. The droop bench's first conversion holds 0.99928 V
+   on the plates 100 ns after the edge for a 1.000 V input with vinn at 0 V,
+   at fast.
+
 Hold leakage at fast
    The off switch leaks about 0.7 nA/um at ff, 70 C when one input is near
-   0 V (Vgs = 0), so a full-scale input droops about 7 LSB over a conversion.
-   A longer L makes it worse in this kit (0.56, 1.7 and 3.3 nA/um at 0.13,
-   0.2 and 0.3 um), so the remedy named in the plan does not apply. At -3 dBFS
-   the inputs stay above 0.15 V and the droop is about 0.15 LSB. The droop
-   stretch row stays open.
+   0 V (Vgs = 0), so a full-scale input drooped 7.1 LSB over a conversion
+   (``signoff sim signoff/millivolt_iq_sar.toml droop --corner fast``). A
+   longer L makes it worse in this kit (0.56, 1.7 and 3.3 nA/um at 0.13, 0.2
+   and 0.3 um). A T-switch with its middle at vref/2 does not help a plate
+   that sits near 0 V, which it does for about 2.3 us before the first DAC
+   move and again after the return to the sample state. Its plate-side
+   switch then has Vgs = 0 and 0.5 V across it, and it must be about twice as
+   wide for Ron, which we estimated at about 2 LSB. We chose a negative gate
+   in hold instead. Both gates are pulled to a node neg, which is held at vss
+   while the gates discharge and then kicked to about -0.2 V through a
+   cap_cmim. The droop figures come from the droop bench at fast with the
+   command above, and the levels of neg from hand runs of the sampler with
+   its CDAC load, holding for 21 us at fast.
+
+   - Attempt 1, with the 3 um pull-down and 0.5 um xon kept and about 240 fF
+     on neg, drooped 39.0 LSB. About 19 nA leaked into neg at fast (operating
+     point with neg held at -0.2 V): 7.7 nA through each pull-down, mostly
+     gate tunnelling of xcas and xpd, whose gates sit at vdd over a channel
+     at neg, and leakage of the off xon, and 2.1 nA through the release
+     inverter. neg rose from -0.21 V to -0.10 V within 1.9 us and stood at
+     +0.10 V 17.7 us after the edge, so the off gates sat above vss.
+   - Attempt 2 has xcas and xpd at 1 um, xon at 0.2 um, a minimum release
+     inverter and 1.06 pF on neg. neg starts at -0.23 V and is at -0.10 V
+     17.7 us after the edge, and the droop is 0.076 LSB. At ff, 1.08 V, 70 C
+     it is 0.22 LSB (``--corner fast --at vdd=1.08``), and at tt 0.037 LSB.
+     This is the design.
+
+Negative hold bias and device voltages
+   With neg at -0.23 V at fast, the gate of xchg and xoff and the channel of
+   xcas and xpd see vdd + 0.23 V, 1.55 V at 1.32 V. The adc bench gives
+   ``sampler_vmax`` 1.55 V at fast against 1.65 V. The pump must not be
+   made stronger without checking it.
 
 Comparator
 ----------

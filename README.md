@@ -38,23 +38,23 @@ Every figure below comes from the schematic: the hand-written transistor netlist
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Magnitude error, tissue 358 ohm at -10.3 deg, 16 conversions | 2 % | 0.26 % | 0.03 % | 0.33 % | adc |
-| Phase error, same run | 1 deg | 0.24 deg | 0.37 deg | 0.24 deg | adc |
-| Magnitude error, fixed-seed mismatch samples 1 and 3 at tt (sample 2 does not finish, open) | 2 % | 0.29, 0.42 % | | | adc |
+| Magnitude error, tissue 358 ohm at -10.3 deg, 16 conversions | 2 % | 0.01 % | stops at 50.4 us, open | 0.19 % | adc |
+| Phase error, same run | 1 deg | 0.21 deg | stops at 50.4 us, open | 0.23 deg | adc |
+| Magnitude error, fixed-seed mismatch samples 1 and 3 at tt, sampler before its negative hold bias, not rerun (sample 2 does not finish, open) | 2 % | 0.29, 0.42 % | | | adc |
 | Phase error, same samples | 1 deg | 0.16, 0.18 deg | | | adc |
-| Hold-mode feedthrough, full-scale 250 kHz | -60 dB | -104.6 dB | -148.2 dB | -71.8 dB | feedthrough |
-| THD, full-scale 31/128 MHz held at 1 MS/s | -64 dBc | | -101.0 dBc | | thd |
-| Droop over one conversion, full-scale DC (stretch) | 0.5 LSB | 0.14 LSB | | 7.1 LSB, missed | droop |
+| Hold-mode feedthrough, full-scale 250 kHz | -60 dB | -148.3 dB | -166.9 dB | -97.7 dB | feedthrough |
+| THD, full-scale 31/128 MHz held at 1 MS/s | -64 dBc | | -94.4 dBc | | thd |
+| Droop over one conversion, full-scale DC (stretch) | 0.5 LSB | 0.04 LSB | | 0.08 LSB | droop |
 | Total supply and reference power at 40 kS/s | 10 uW | not measured, open | | | power |
-| Supply and reference power without the logic (logic in d_cosim) | | 0.67 uW | | | adc (analog_uw) |
+| Supply and reference power without the logic (logic in d_cosim) | | 0.40 uW | | | adc (analog_uw) |
 
-The adc bench also prints the boot capacitor voltage at the first sampling edge (`boot_v`, 1.03 V at tt, 0.95 V at slow and 1.00 V at fast) and the largest voltage across any two terminals of a sampler device (`sampler_vmax`, 1.37 V at tt, 1.31 V at slow and 1.45 V at fast, against 1.65 V). Open items, among them the droop miss at fast and every part not built yet, are listed in `signoff/pending`, which CI prints.
+The adc bench also prints the boot capacitor voltage at the first sampling edge (`boot_v`, 1.05 V at tt and fast), the largest voltage across any two terminals of a sampler device (`sampler_vmax`, 1.42 V at tt and 1.55 V at fast, against 1.65 V), and the lowest input within 20 ns after any sampling edge (`vin_min_mv`, 127.7 mV at tt and 124.1 mV at fast). The slow run stops in ngspice during a comparator decision at 50.4 us and gives none of these. Open items, among them that stop and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
-About one whole-converter run in six stops in ngspice with "timestep too small" a few nanoseconds into a comparator decision, on a fixed step for each corner and mismatch sample. Mismatch sample 2 at tt is one of them, so the two mismatch rows are open (doc/design_notes.rst).
+About one whole-converter run in six stops in ngspice with "timestep too small" a few nanoseconds into a comparator decision, on a fixed step for each corner and mismatch sample. Mismatch sample 2 at tt is one of them, so the two mismatch rows are open, and so is the slow corner with the present sampler, which stops at 50.4 us (doc/design_notes.rst). Forcing 10 ps steps through that one evaluation by hand carried the slow run past it.
 
-The power bench, which runs the Yosys-mapped logic on transistors, does not finish yet: ngspice stops at a clock edge (doc/design_notes.rst). The converter without its logic draws 0.67 uW over the same window at tt (1.96 uW at fast, 70 C), so the logic has about 9 uW of the budget left.
+The power bench, which runs the Yosys-mapped logic on transistors, does not finish yet: ngspice stops at a clock edge (doc/design_notes.rst). The converter without its logic draws 0.40 uW over the same window at tt (1.25 uW at fast, 70 C), so the logic has about 9.6 uW of the budget left.
 
-The whole-converter run (420 us, 16 conversions, `signoff sim signoff/millivolt_iq_sar.toml adc --corner X --samples 0`) took 4.4 CPU minutes at tt, 4.6 at slow and 4.1 at fast on this machine, one ngspice thread each, against a budget of 8. This is a measurement, not a timed test.
+The whole-converter run (420 us, 16 conversions, `signoff sim signoff/millivolt_iq_sar.toml adc --corner X --samples 0`) took 5.7 CPU minutes at tt and at fast on this machine, one ngspice thread each, against a budget of 8. This is a measurement, not a timed test.
 
 ## Running it
 

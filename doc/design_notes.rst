@@ -68,11 +68,12 @@ Transient stalls in comparator decisions
      the decision 781 ns later) left both stops on the same steps, so the
      stop lies in the analog solution itself. The delay was not kept.
 
-   - With the sampler's negative hold bias the slow run stops at 50.4 us,
-     5.6 ns into the first decision of conversion 1, while the latch
-     regenerates and neg sits steady at -0.19 V. A hand copy of that deck
-     with a breakpoint every 10 ps from 50.4395 to 50.4495 us (a PWL source
-     on a dummy node) ran past it to 51 us.
+   - With the sampler's negative hold bias, mismatch sample 2 stops at
+     236.4 us instead, again a few ns into a decision. The slow run now
+     stops at 50.4 us, 5.6 ns into the first decision of conversion 1, while
+     the latch regenerates and neg sits steady at -0.19 V. A hand copy of
+     that deck with a breakpoint every 10 ps from 50.4395 to 50.4495 us (a
+     PWL source on a dummy node) ran past it to 51 us.
 
    The cause is still open. The benches keep gear with trtol 7 and a 25 ns
    step, under which tt and fast run, and the slow corner and mismatch

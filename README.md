@@ -40,8 +40,8 @@ Every figure below comes from the schematic: the hand-written transistor netlist
 |---|---|---|---|---|---|
 | Magnitude error, tissue 358 ohm at -10.3 deg, 16 conversions | 2 % | 0.01 % | stops at 50.4 us, open | 0.19 % | adc |
 | Phase error, same run | 1 deg | 0.21 deg | stops at 50.4 us, open | 0.23 deg | adc |
-| Magnitude error, fixed-seed mismatch samples 1 and 3 at tt, sampler before its negative hold bias, not rerun (sample 2 does not finish, open) | 2 % | 0.29, 0.42 % | | | adc |
-| Phase error, same samples | 1 deg | 0.16, 0.18 deg | | | adc |
+| Magnitude error, fixed-seed mismatch samples 1 and 3 at tt (sample 2 does not finish, open) | 2 % | 0.15, 0.22 % | | | adc |
+| Phase error, same samples | 1 deg | 0.14, 0.15 deg | | | adc |
 | Hold-mode feedthrough, full-scale 250 kHz | -60 dB | -148.3 dB | -166.9 dB | -97.7 dB | feedthrough |
 | THD, full-scale 31/128 MHz held at 1 MS/s | -64 dBc | | -94.4 dBc | | thd |
 | Droop over one conversion, full-scale DC (stretch) | 0.5 LSB | 0.04 LSB | | 0.08 LSB | droop |

@@ -110,8 +110,9 @@ Gate to body beyond 1.65 V
 Well pulled below vss at the hold edge
    A 2 um boot-to-gate PMOS kept feeding the gate from the boot top while the
    pull-down worked, which drained the boot capacitor and dragged the floating
-   well to -0.5 V, with 1.58 V across its junction. That PMOS is now 0.5 um and
-   the pull-down 3 um. The well still dips to about -0.13 V.
+   well to -0.5 V, with 1.58 V across its junction. That PMOS was cut to
+   0.5 um with a 3 um pull-down, and the well still dipped to about -0.13 V.
+   Both are smaller now (0.2 and 1 um, see the hold leakage note).
 
 Switch never closed
    With the turn-off PMOS at 1 um, the track-start NMOS could not pull the

@@ -73,7 +73,11 @@ Transient stalls in comparator decisions
      stops at 50.4 us, 5.6 ns into the first decision of conversion 1, while
      the latch regenerates and neg sits steady at -0.19 V. A hand copy of
      that deck with a breakpoint every 10 ps from 50.4395 to 50.4495 us (a
-     PWL source on a dummy node) ran past it to 51 us.
+     PWL source on a dummy node) ran past it to 51 us. With such breakpoints
+     over the first 22 ns of every decision the whole slow run finished in
+     41.6 CPU minutes and gave 0.26 % and 0.24 deg (``boot_v`` 0.96 V,
+     ``sampler_vmax`` 1.42 V, ``vin_min_mv`` 133.7 mV), through the bench's
+     own post script.
 
    The cause is still open. The benches keep gear with trtol 7 and a 25 ns
    step, under which tt and fast run, and the slow corner and mismatch

@@ -50,7 +50,7 @@ Every figure below comes from the schematic: the hand-written transistor netlist
 
 The adc bench also prints the boot capacitor voltage at the first sampling edge (`boot_v`, 1.05 V at tt and fast), the largest voltage across any two terminals of a sampler device (`sampler_vmax`, 1.42 V at tt and 1.55 V at fast, against 1.65 V), and the lowest input within 20 ns after any sampling edge (`vin_min_mv`, 127.7 mV at tt and 124.1 mV at fast). The slow run stops in ngspice during a comparator decision at 50.4 us and gives none of these. Open items, among them that stop and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
-About one whole-converter run in six stops in ngspice with "timestep too small" a few nanoseconds into a comparator decision, on a fixed step for each corner and mismatch sample. Mismatch sample 2 at tt is one of them, so the two mismatch rows are open, and so is the slow corner with the present sampler, which stops at 50.4 us (doc/design_notes.rst). Forcing 10 ps steps through that one evaluation by hand carried the slow run past it.
+About one whole-converter run in six stops in ngspice with "timestep too small" a few nanoseconds into a comparator decision, on a fixed step for each corner and mismatch sample. Mismatch sample 2 at tt is one of them, so the two mismatch rows are open, and so is the slow corner with the present sampler, which stops at 50.4 us (doc/design_notes.rst). With 10 ps steps forced through the first 22 ns of every decision, a hand copy of the slow run finished and gave 0.26 % and 0.24 deg, at 41.6 CPU minutes.
 
 The power bench, which runs the Yosys-mapped logic on transistors, does not finish yet: ngspice stops at a clock edge (doc/design_notes.rst). The converter without its logic draws 0.40 uW over the same window at tt (1.25 uW at fast, 70 C), so the logic has about 9.6 uW of the budget left.
 

@@ -1,5 +1,6 @@
 """Writes doc/sweeps.rst from the signoff sim runs that make sweep leaves in build/sweep."""
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -13,6 +14,11 @@ SAMPLED = {
     "iq_phase_mismatch": "iq_phase",
     "adc_undecided_mismatch": "adc_undecided",
 }
+
+
+def natural(name):
+    """Sort key that puts sample 10 after sample 9."""
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
 
 
 def read_values(folder):
@@ -50,7 +56,7 @@ def table(title, command, folder):
     else:
         lines += [".. list-table::", "   :header-rows: 1", "", "   * - Run"]
         lines += [f"     - {name}" for name in ROWS.values()]
-        for where in sorted(runs):
+        for where in sorted(runs, key=natural):
             lines.append(f"   * - {where}")
             for row in ROWS:
                 value = runs[where].get(row)

@@ -3,15 +3,18 @@ BUILD  := build
 
 COSIM  := $(BUILD)/cosim/sar_control.vvp
 MAPPED := $(BUILD)/logic/sar_control_mapped.spice
+LAYOUTS := $(BUILD)/gds/comparator.gds
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE ?= $(PYTHON)
 STDLIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS := $(wildcard signoff/*.toml)
 
 SWEEP  := $(BUILD)/sweep
 JOBS   ?= 4
 
-.PHONY: all test pytest signoff sweep clean
+.PHONY: all test pytest signoff sweep picture clean
 
-all: $(COSIM) $(MAPPED)
+all: $(COSIM) $(MAPPED) $(LAYOUTS)
 
 $(COSIM): rtl/sar_control.sv benches/cosim/sar_control_cosim.sv
 	mkdir -p $(dir $@)
@@ -20,6 +23,13 @@ $(COSIM): rtl/sar_control.sv benches/cosim/sar_control_cosim.sv
 $(MAPPED): rtl/sar_control.sv scripts/map_logic.tcl
 	mkdir -p $(dir $@)
 	STDLIB=$(STDLIB) OUTPUT=$@ TMPDIR=/tmp yosys -q -c scripts/map_logic.tcl
+
+$(BUILD)/gds/comparator.gds: scripts/layout_comparator.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) OUTPUT=$@ $(PYTHON_EXE) scripts/layout_comparator.py
+
+picture: $(BUILD)/gds/comparator.gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) LAYOUT=$< OUTPUT=doc/comparator_layout.png $(PYTHON_EXE) scripts/layout_png.py
 
 test: all pytest signoff
 

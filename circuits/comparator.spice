@@ -44,14 +44,4 @@ xmqnp2 outn outp vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
 xmqnn1 outn sn qn vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xmqnn2 qn outp vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 
-* WIRE LOADS
-xwinp inp vss cparasitic c=0.5f   $ gate bus of the pair
-xwinn inn vss cparasitic c=0.5f
-xwclk clk vss cparasitic c=2f
-xwclkb clkb vss cparasitic c=1f
-xwxp xp vss cparasitic c=1f
-xwxn xn vss cparasitic c=1f
-xwoutp outp vss cparasitic c=5f   $ route to the SAR logic
-xwoutn outn vss cparasitic c=5f
-
 .ends

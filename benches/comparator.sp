@@ -41,6 +41,22 @@ xbp bp outp vbuf 0 sg13g2_buf_1
 xbn bn outn vbuf 0 sg13g2_buf_1
 .ends
 
+* STEP GUARDS
+* Gear damps the latch's regeneration once the step is a few time constants
+* (130 ps at fast), so each evaluation gets a breakpoint every 100 ps for its
+* first 40 ns. The guards drive nothing but their own resistor.
+.subckt guard start=0
+vguard g 0 pulse(0 1 {start} 0.1n 0.1n 0.1n 0.4n 100)
+rguard g 0 1meg
+.ends
+
+xg0 guard start={t0-0.5n}
+xg1 guard start={t1-0.5n}
+xg2 guard start={t2-0.5n}
+xg3 guard start={t3-0.5n}
+xg4 guard start={t4-0.5n}
+xg5 guard start={t5-0.5n}
+
 * SUPPLIES AND CLOCK
 vbuf vbuf 0 pwl(0 0 100n 0 1.1u {vdd})
 vs1 vs1 0 pwl(0 0 100n 0 1.1u {vdd})
@@ -131,6 +147,23 @@ foreach n 1 2 3
   let idle = max(idle, max(abs(ievaluate), abs(ireset)))
 end
 
+* UNDECIDED EVALUATIONS
+* lp and ln less than half the supply apart as the clock falls
+let undecided = 0
+foreach n 1 2 3 4 5
+  let split = v(xt{$n}.xc.lp) - v(xt{$n}.xc.ln)
+  let k = 0
+  repeat 6
+    let tk = t0 + k*per + thigh
+    let end_split = 0
+    meas tran end_split find split at=$&tk
+    if abs(end_split) < supply/2
+      let undecided = undecided + 1
+    end
+    let k = k + 1
+  end
+end
+
 * KICKBACK
 * Change of the floating plate difference over each decision, taken in reset before each rising clock
 let kick = 0
@@ -154,7 +187,8 @@ let delay_ns = delay*1e9
 let energy_fj = energy*1e15
 let kickback_mv = kick*1e3
 let idle_na = idle*1e9
-print errors delay_ns energy_fj kickback_mv idle_na
+let failures = errors + undecided
+print errors undecided failures delay_ns energy_fj kickback_mv idle_na
 .endc
 
 .end

@@ -160,6 +160,42 @@ Power bench does not finish
    stays open. The adc bench prints ``analog_uw``, the supply and reference
    power of everything but the logic over the same window.
 
+Comparator layout
+-----------------
+
+Wire loads refused by LVS
+   The schematic still carried its estimated wire loads as ``cparasitic``
+   elements, which LVS refuses as ideal elements that cannot be drawn. They
+   were removed, since the extracted netlist now carries the wiring.
+
+Lone via pads below the minimum area
+   The via stacks on the supply rails and at the capacitors left 0.29 um pads
+   alone on Metal2 and Metal4, 0.084 um2 against 0.144 um2 (M2.d, M4.d). A
+   clkb track with its stub and its column at the same x was as short. These
+   pads are now 0.38 um, and every track is at least 0.5 um long.
+
+Well ties too far from the latch
+   Once the channels grew, the PMOS row of the output latch lay more than
+   20 um from the well tie at the top (LU.a). A second well tie now runs
+   along the bottom of the well.
+
+Offset from unequal wiring on lp and ln
+   The first drawing gave each net one full-width track in each channel,
+   stacked one above the other. The stacking order and the gate stubs that
+   cross other tracks left lp with 14.9 fF and ln with 14.1 fF. The extracted
+   comparator then read every +1 mV input as negative at tt, slow and fast
+   (12 errors at each corner in the comparator bench), while the schematic
+   made none. The p-side and n-side nets now share split tracks, the left
+   half for the p side and the right half for the n side, so the wiring is
+   an exact mirror image. lp and ln, which cross over, have a column on each
+   side joined by a Metal4 strap between the wells. The extracted lp and ln
+   now differ by 0.01 fF.
+
+Columns loading the latch
+   With the Metal3 columns 0.6 um apart, the split wiring gave lp and ln
+   21.2 fF each, mostly from the columns beside them, which run the height
+   of the block. At 1 um apart they have 15.3 fF.
+
 Logic mapping
 -------------
 

@@ -418,10 +418,11 @@ def main():
     load_kit()
     drawing = Drawing()
     build(drawing)
-    os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
-    drawing.layout.write(OUTPUT)
-    if not os.path.exists(OUTPUT):
-        fail(f"could not write {OUTPUT}")
+    try:
+        os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
+        drawing.layout.write(OUTPUT)
+    except Exception as error:
+        fail(f"could not write {OUTPUT}: {error}")
     box = drawing.top.dbbox()
     print(f"wrote {OUTPUT}: {box.width():.2f} x {box.height():.2f} um")
 

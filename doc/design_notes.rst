@@ -196,6 +196,16 @@ Columns loading the latch
    21.2 fF each, mostly from the columns beside them, which run the height
    of the block. At 1 um apart they have 15.3 fF.
 
+Whole converter stopped with the extracted comparator
+   The first adc run at tt with the extracted comparator, made before the
+   adc bench had its evaluation guards, stopped with "timestep too small" at
+   187.944 us, 6.6 ns after a rising clock edge, with the step at 3e-20 s and
+   ngspice naming the sampler's deep n-well diode (see the transient stalls
+   above). The comparator's regeneration time constant is about 300 ps at
+   tt, against the bench's 25 ns maximum step. With the evaluation guards
+   (``benches/evaluation_guard.spice``) the same run finished with 0.26 %
+   and 0.24 deg and no undecided evaluation.
+
 Logic mapping
 -------------
 

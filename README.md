@@ -34,7 +34,7 @@ The input is sampled on the falling clk edge of cycle 4, which is also the phase
 
 ## Results
 
-Every figure below comes from the schematic: the hand-written transistor netlists with estimated wire loads, the RTL in d_cosim (the power bench runs the Yosys-mapped logic on transistors instead). Nothing is drawn or extracted yet, and the model does not exist yet. Each row was made by `signoff sim signoff/millivolt_iq_sar.toml BENCH`, which runs the bench at the row's corners (the droop figure at tt with `--corner tt`), and is checked again by `signoff run` in CI.
+Every figure in the table below comes from the schematic: the hand-written transistor netlists with estimated wire loads, the RTL in d_cosim (the power bench runs the Yosys-mapped logic on transistors instead). These runs were made before the comparator was drawn, and the model does not exist yet. The whole converter now simulates the extracted comparator (see below). Each row was made by `signoff sim signoff/millivolt_iq_sar.toml BENCH`, which runs the bench at the row's corners (the droop figure at tt with `--corner tt`), and is checked again by `signoff run` in CI.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -54,7 +54,22 @@ About one whole-converter run in six stops in ngspice with "timestep too small" 
 
 The power bench, which runs the Yosys-mapped logic on transistors, does not finish yet: ngspice stops at a clock edge (doc/design_notes.rst). The converter without its logic draws 0.67 uW over the same window at tt (1.96 uW at fast, 70 C), so the logic has about 9 uW of the budget left.
 
-The whole-converter run (420 us, 16 conversions, `signoff sim signoff/millivolt_iq_sar.toml adc --corner X --samples 0`) took 4.4 CPU minutes at tt, 4.6 at slow and 4.1 at fast on this machine, one ngspice thread each, against a budget of 8. This is a measurement, not a timed test.
+The whole-converter run (420 us, 16 conversions, `signoff sim signoff/millivolt_iq_sar.toml adc --corner X --samples 0`) took 4.4 CPU minutes at tt, 4.6 at slow and 4.1 at fast on this machine, one ngspice thread each, against a budget of 8. This is a measurement, not a timed test. With the extracted comparator the tt run gives 0.26 % and 0.24 deg, with no undecided evaluation and `analog_uw` at 0.42 uW, and took 8.3 CPU minutes, over the budget of 8. Before the adc bench held its step fine through each evaluation, the same run stopped with "timestep too small" at 187.9 us.
+
+### Comparator layout
+
+The comparator is drawn by `scripts/layout_comparator.py` from the kit's PCells and signed off as its own block by `signoff run signoff/comparator.toml`, which checks DRC and LVS and runs the comparator bench on the extracted netlist at tt, slow and fast. The input pair is split into four two-finger devices in an A B B A row between two dummies. Outside that row each p-side net is wired as the mirror image of its n-side twin, so the extracted lp and ln carry the same wiring capacitance (15.3 fF), and the two integration capacitors lie mirrored below the block. `make picture` draws doc/comparator_layout.png.
+
+The kit's DRC deck finds no error, LVS matches 28 devices and 7 ports, and the extraction holds 101.2 fF of wiring. The block is 26.6 by 44.7 um (1188.8 um2).
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Wrong, late or undecided evaluations (1 mV and full-scale inputs at cm 0.3, 0.5, 0.7 V) | 0 | 0 | 0 | 0 |
+| Delay at 1 mV | | 13.7 ns | 246.8 ns | 6.0 ns |
+| Energy per decision | | 282 fJ | 233 fJ | 363 fJ |
+| Kickback on floating plates | | 0.029 mV | 0.008 mV | 0.142 mV |
+
+Every figure of this section comes from the extracted layout in `signoff run signoff/comparator.toml`. On the schematic the same bench gives a delay of 8.7 ns and 164 fJ at tt (`signoff sim signoff/comparator.toml comparator --corner tt --schematic`). The bench puts a breakpoint every 100 ps through the first 40 ns of each evaluation and counts the evaluations whose lp and ln are less than half the supply apart when the clock falls. It took about 3 CPU minutes a corner.
 
 ## Running it
 
@@ -78,6 +93,7 @@ The tests (pytest, then `signoff run` on every configuration in `signoff/`, fail
 | `rtl/sar_control.sv` | Conversion control |
 | `benches/` | ngspice decks run by `signoff`, and the d_cosim wrapper of the RTL |
 | `scripts/map_logic.tcl` | Yosys mapping of the RTL to sg13g2 cells for the power bench |
+| `scripts/layout_comparator.py`, `scripts/layout_png.py` | KLayout script of the comparator layout (`make` writes build/gds/comparator.gds), and its picture |
 | `iqsar/` | I/Q reformatter, spectrum measurements and the benches' post-processing |
 | `signoff/` | Sign-off configuration, the locked limits and the list of open items |
 | `doc/` | Design review and design notes |

@@ -103,7 +103,9 @@ def mirror(spec, name):
 
 # DEVICES
 # Each row is listed left to right and is symmetric about x = 0. The p side
-# (xp, lp, sn, outn) is on the left and the n side on the right.
+# (xp, lp, sn, outn) is on the left and the n side on the right. Each input
+# device (8 um, 4 fingers) is drawn as two 4 um halves of 2 fingers, placed
+# A B B A between dummies, and LVS merges the halves.
 dummy = device("pmos", 2, 0.13, 1, ["vdd", "vdd"], "vdd", "dummy")
 pair_a = device("pmos", 4, 0.13, 2, ["tail", "xp", "tail"], "inp", "xminp")
 pair_b = device("pmos", 4, 0.13, 2, ["tail", "xn", "tail"], "inn", "xminn")

@@ -54,7 +54,7 @@ About one whole-converter run in six stops in ngspice with "timestep too small" 
 
 The power bench, which runs the Yosys-mapped logic on transistors, does not finish yet: ngspice stops at a clock edge (doc/design_notes.rst). The converter without its logic draws 0.67 uW over the same window at tt (1.96 uW at fast, 70 C), so the logic has about 9 uW of the budget left.
 
-The whole-converter run (420 us, 16 conversions, `signoff sim signoff/millivolt_iq_sar.toml adc --corner X --samples 0`) took 4.4 CPU minutes at tt, 4.6 at slow and 4.1 at fast on this machine, one ngspice thread each, against a budget of 8. This is a measurement, not a timed test. With the extracted comparator the tt run gives 0.26 % and 0.24 deg, with no undecided evaluation and `analog_uw` at 0.42 uW, and took 8.3 CPU minutes, over the budget of 8. Before the adc bench held its step fine through each evaluation, the same run stopped with "timestep too small" at 187.9 us.
+The whole-converter run (420 us, 16 conversions, `signoff sim signoff/millivolt_iq_sar.toml adc --corner X --samples 0`) took 4.4 CPU minutes at tt, 4.6 at slow and 4.1 at fast on this machine, one ngspice thread each, against a budget of 8. This is a measurement, not a timed test. With the extracted comparator the runs give 0.26 % and 0.24 deg at tt, 0.26 % and 0.24 deg at slow and 0.42 % and 0.17 deg at fast, with no undecided evaluation (`analog_uw` 0.42, 0.42 and 0.53 uW). The tt run took 8.3 CPU minutes, over the budget of 8, and slow and fast 17.8 together. Before the adc bench held its step fine through each evaluation, the same run stopped with "timestep too small" at 187.9 us.
 
 ### Comparator layout
 

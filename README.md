@@ -34,27 +34,42 @@ The input is sampled on the falling clk edge of cycle 4, which is also the phase
 
 ## Results
 
-Every figure below comes from the schematic: the hand-written transistor netlists with estimated wire loads, the RTL in d_cosim (the power bench runs the Yosys-mapped logic on transistors instead). Nothing is drawn or extracted yet, and the model does not exist yet. Each row was made by `signoff sim signoff/millivolt_iq_sar.toml BENCH`, which runs the bench at the row's corners (the droop figure at tt with `--corner tt`), and is checked again by `signoff run` in CI.
+Every figure in the table below comes from the schematic: the hand-written transistor netlists with estimated wire loads, the RTL in d_cosim (the power bench runs the Yosys-mapped logic on transistors instead). These runs were made before the comparator was drawn, and the model does not exist yet. The whole converter now simulates the extracted comparator (see below). Each row was made by `signoff sim signoff/millivolt_iq_sar.toml BENCH`, which runs the bench at the row's corners (the droop figure at tt with `--corner tt`), and is checked again by `signoff run` in CI.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Magnitude error, tissue 358 ohm at -10.3 deg, 16 conversions | 2 % | 0.01 % | stops at 50.4 us, open | 0.19 % | adc |
-| Phase error, same run | 1 deg | 0.21 deg | stops at 50.4 us, open | 0.23 deg | adc |
-| Magnitude error, fixed-seed mismatch samples 1 and 3 at tt (sample 2 does not finish, open) | 2 % | 0.15, 0.22 % | | | adc |
-| Phase error, same samples | 1 deg | 0.14, 0.15 deg | | | adc |
-| Hold-mode feedthrough, full-scale 250 kHz | -60 dB | -148.3 dB | -166.9 dB | -97.7 dB | feedthrough |
-| THD, full-scale 31/128 MHz held at 1 MS/s | -64 dBc | | -94.4 dBc | | thd |
-| Droop over one conversion, full-scale DC (stretch) | 0.5 LSB | 0.04 LSB | | 0.08 LSB | droop |
+| Magnitude error, tissue 358 ohm at -10.3 deg, 16 conversions | 2 % | 0.26 % | 0.03 % | 0.33 % | adc |
+| Phase error, same run | 1 deg | 0.24 deg | 0.37 deg | 0.24 deg | adc |
+| Magnitude error, fixed-seed mismatch samples 1 and 3 at tt (sample 2 does not finish, open) | 2 % | 0.29, 0.42 % | | | adc |
+| Phase error, same samples | 1 deg | 0.16, 0.18 deg | | | adc |
+| Hold-mode feedthrough, full-scale 250 kHz | -60 dB | -104.6 dB | -148.2 dB | -71.8 dB | feedthrough |
+| THD, full-scale 31/128 MHz held at 1 MS/s | -64 dBc | | -101.0 dBc | | thd |
+| Droop over one conversion, full-scale DC (stretch) | 0.5 LSB | 0.14 LSB | | 7.1 LSB, missed | droop |
 | Total supply and reference power at 40 kS/s | 10 uW | not measured, open | | | power |
-| Supply and reference power without the logic (logic in d_cosim) | | 0.40 uW | | | adc (analog_uw) |
+| Supply and reference power without the logic (logic in d_cosim) | | 0.67 uW | | | adc (analog_uw) |
 
-The adc bench also prints the boot capacitor voltage at the first sampling edge (`boot_v`, 1.05 V at tt and fast), the largest voltage across any two terminals of a sampler device (`sampler_vmax`, 1.42 V at tt and 1.55 V at fast, against 1.65 V), and the lowest input within 20 ns after any sampling edge (`vin_min_mv`, 127.7 mV at tt and 124.1 mV at fast). The slow run stops in ngspice during a comparator decision at 50.4 us and gives none of these. Open items, among them that stop and every part not built yet, are listed in `signoff/pending`, which CI prints.
+The adc bench also prints the boot capacitor voltage at the first sampling edge (`boot_v`, 1.03 V at tt, 0.95 V at slow and 1.00 V at fast) and the largest voltage across any two terminals of a sampler device (`sampler_vmax`, 1.37 V at tt, 1.31 V at slow and 1.45 V at fast, against 1.65 V). Open items, among them the droop miss at fast and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
-About one whole-converter run in six stops in ngspice with "timestep too small" a few nanoseconds into a comparator decision, on a fixed step for each corner and mismatch sample. Mismatch sample 2 at tt is one of them, so the two mismatch rows are open, and so is the slow corner with the present sampler, which stops at 50.4 us (doc/design_notes.rst). With 10 ps steps forced through the first 22 ns of every decision, a hand copy of the slow run finished and gave 0.26 % and 0.24 deg, at 41.6 CPU minutes.
+About one whole-converter run in six stops in ngspice with "timestep too small" a few nanoseconds into a comparator decision, on a fixed step for each corner and mismatch sample. Mismatch sample 2 at tt is one of them, so the two mismatch rows are open (doc/design_notes.rst).
 
-The power bench, which runs the Yosys-mapped logic on transistors, does not finish yet: ngspice stops at a clock edge (doc/design_notes.rst). The converter without its logic draws 0.40 uW over the same window at tt (1.25 uW at fast, 70 C), so the logic has about 9.6 uW of the budget left.
+The power bench, which runs the Yosys-mapped logic on transistors, does not finish yet: ngspice stops at a clock edge (doc/design_notes.rst). The converter without its logic draws 0.67 uW over the same window at tt (1.96 uW at fast, 70 C), so the logic has about 9 uW of the budget left.
 
-The whole-converter run (420 us, 16 conversions, `signoff sim signoff/millivolt_iq_sar.toml adc --corner X --samples 0`) took 5.7 CPU minutes at tt and at fast on this machine, one ngspice thread each, against a budget of 8. This is a measurement, not a timed test.
+The whole-converter run (420 us, 16 conversions, `signoff sim signoff/millivolt_iq_sar.toml adc --corner X --samples 0`) took 4.4 CPU minutes at tt, 4.6 at slow and 4.1 at fast on this machine, one ngspice thread each, against a budget of 8. This is a measurement, not a timed test. With the extracted comparator the runs give 0.26 % and 0.24 deg at tt, 0.26 % and 0.24 deg at slow and 0.42 % and 0.17 deg at fast, with no undecided evaluation (`analog_uw` 0.42, 0.42 and 0.53 uW). The tt run took 8.3 CPU minutes, over the budget of 8, and slow and fast 17.8 together. Before the adc bench held its step fine through each evaluation, the same run stopped with "timestep too small" at 187.9 us.
+
+### Comparator layout
+
+The comparator is drawn by `scripts/layout_comparator.py` from the kit's PCells and signed off as its own block by `signoff run signoff/comparator.toml`, which checks DRC and LVS and runs the comparator bench on the extracted netlist at tt, slow and fast. The input pair is split into four two-finger devices in an A B B A row between two dummies. Outside that row each p-side net is wired as the mirror image of its n-side twin, so the extracted lp and ln carry the same wiring capacitance (15.3 fF), and the two integration capacitors lie mirrored below the block. `make picture` draws doc/comparator_layout.png.
+
+The kit's DRC deck finds no error, LVS matches 28 devices and 7 ports, and the extraction holds 101.2 fF of wiring. The block is 26.6 by 44.7 um (1188.8 um2).
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Wrong, late or undecided evaluations (1 mV and full-scale inputs at cm 0.3, 0.5, 0.7 V) | 0 | 0 | 0 | 0 |
+| Delay at 1 mV | | 13.7 ns | 246.8 ns | 6.0 ns |
+| Energy per decision | | 282 fJ | 233 fJ | 363 fJ |
+| Kickback on floating plates | | 0.029 mV | 0.008 mV | 0.142 mV |
+
+Every figure of this section comes from the extracted layout in `signoff run signoff/comparator.toml`. On the schematic the same bench gives a delay of 8.7 ns and 164 fJ at tt (`signoff sim signoff/comparator.toml comparator --corner tt --schematic`). The bench puts a breakpoint every 100 ps through the first 40 ns of each evaluation and counts the evaluations whose lp and ln are less than half the supply apart when the clock falls. It took about 3 CPU minutes a corner.
 
 ## Running it
 
@@ -78,6 +93,7 @@ The tests (pytest, then `signoff run` on every configuration in `signoff/`, fail
 | `rtl/sar_control.sv` | Conversion control |
 | `benches/` | ngspice decks run by `signoff`, and the d_cosim wrapper of the RTL |
 | `scripts/map_logic.tcl` | Yosys mapping of the RTL to sg13g2 cells for the power bench |
+| `scripts/layout_comparator.py`, `scripts/layout_png.py` | KLayout script of the comparator layout (`make` writes build/gds/comparator.gds), and its picture |
 | `iqsar/` | I/Q reformatter, spectrum measurements and the benches' post-processing |
 | `signoff/` | Sign-off configuration, the locked limits and the list of open items |
 | `doc/` | Design review and design notes |

@@ -139,6 +139,26 @@ repaired in the second.
        evaluations in every bench that holds the comparator.
      - Rows adc_undecided, adc_undecided_mismatch and droop_undecided at 0,
        and ``make sweep`` (doc/sweeps.rst).
+   * - RV3
+     - At the hold edge both inputs were kicked about 0.55 V down for about
+       3 ns while the switches closed (vinn to -0.414 V at tt), which would
+       reopen the off switch with an input near 0 V.
+     - Serious
+     - The switches' turn-off charge had no path but the inputs, whose
+       common mode the source holds only through 200 kohm. A 480 fF
+       cap_cmim from each input to vss takes it.
+     - ``benches/adc.sp`` prints vin_min_mv, the lowest input within 20 ns
+       of any sampling edge (127.7 mV at tt, 124.1 mV at fast, with inputs
+       of about 0.15 V before the edges).
+   * - RV4
+     - Droop at fast was 7.1 LSB against the 0.5 LSB stretch limit, from
+       the off switch's leakage with an input near 0 V.
+     - Minor
+     - The off gates are held at a pumped node about 0.2 V below vss in hold
+       (attempt 2 of 2; a T-switch was estimated at about 2 LSB and not
+       built). The change was reviewed, see below.
+     - Stretch row droop at fast (0.076 LSB), and droop at the crossings
+       (doc/crossings.rst).
    * - RV5
      - The CDAC strips of 2 to 512 units are 0.75 to 0.88 um wide, under the
        MIM minimum width of 1.14 um.
@@ -146,3 +166,66 @@ repaired in the second.
      - ``circuits/cdac.spice`` says that each strip is the electrical
        equivalent of 2^i drawn units, not a drawable device.
      - The CDAC is not drawn in this release.
+   * - RV6
+     - The comparator bench ran in no row.
+     - Minor
+     - It moved to ``signoff/comparator.toml``, where its row decisions
+       counts wrong, late and undecided evaluations on the extracted layout.
+     - Row decisions at tt, slow and fast.
+
+Review of the sampler change
+----------------------------
+
+The negative hold bias and the input capacitors were reviewed from the
+specification and the changed plan alone, by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - A hold that starts without a falling sample edge (reset, an operating
+       point, a bench that starts in hold) never gets the kick, so neg sits
+       about 0.075 V above vss and the off switch leaks more than before.
+       Feedthrough taken in such a hold would read about -55 dB, and a
+       model that takes leakage from a static hold would see the same.
+     - Serious
+     - Every bench that measures hold enters it through a real sampling
+       edge: feedthrough tracks from 2 to 4 us first, thd samples 128
+       times, droop and adc run real conversions. The model must take its
+       leakage along a hold entered the same way.
+     - Rows feedthrough, thd and droop. The model's leakage run comes with
+       the model.
+   * - SR2
+     - The plan's droop budget of 5 pA/um does not match its own claim, and
+       a hand integration at fast gave 0.17 to 0.30 LSB where the plan said
+       under 0.1 LSB.
+     - Minor
+     - None in the circuit. The droop bench, which runs a real conversion,
+       gives 0.076 LSB at fast and is run at the crossings.
+     - Stretch row droop, doc/crossings.rst.
+   * - SR3
+     - The clamp releases neg about 1 ns after sampleb, while its time
+       constant with the gates' 75 fC is 0.5 to 0.65 ns, so 16 to 22 mV of
+       that charge stays on neg and is lost from the kick.
+     - Minor
+     - None yet. The simulated kick (-0.19 V at slow, -0.23 V at fast)
+       already includes the residue.
+     - Droop bench at fast and at the crossings.
+   * - SR4
+     - The clamp's own leakage (about 1.4 nA at fast) is missing from the
+       budget of neg.
+     - Minor
+     - The simulations include it. A later layout can halve the clamp.
+     - Droop bench at fast.
+   * - SR5
+     - The plan gives two leakage figures for the same switch and an input
+       range of -0.1 to 1.1 V, while +2 dBFS reaches -0.129 to 1.129 V.
+     - Minor
+     - The datasheet will state one figure and the range at each supply.
+     - The datasheet (not built in this release).

@@ -27,12 +27,14 @@ def read_values(folder):
     if not path.exists():
         return None
     runs = {}
+    netlists = set()
     with path.open() as handle:
         for record in csv.DictReader(handle):
             row = SAMPLED.get(record["row"], record["row"])
             if row in ROWS:
                 runs.setdefault(record["where"], {})[row] = float(record["value"])
-    return runs
+                netlists.add(record["netlist"])
+    return runs, sorted(netlists)
 
 
 def stopped_runs(folder):
@@ -49,11 +51,13 @@ def stopped_runs(folder):
 
 def table(title, command, folder):
     lines = [title, "-" * len(title), "", "Command::", "", "    " + command, ""]
-    runs = read_values(folder)
+    values = read_values(folder)
     stops = stopped_runs(folder)
-    if runs is None:
+    if values is None:
         lines += ["No figures were written (the run did not finish).", ""]
     else:
+        runs, netlists = values
+        lines += [f"Netlists as signoff reports them: {', '.join(netlists)}.", ""]
         lines += [".. list-table::", "   :header-rows: 1", "", "   * - Run"]
         lines += [f"     - {name}" for name in ROWS.values()]
         for where in sorted(runs, key=natural):

@@ -3,15 +3,18 @@ BUILD  := build
 
 COSIM  := $(BUILD)/cosim/sar_control.vvp
 MAPPED := $(BUILD)/logic/sar_control_mapped.spice
+LAYOUTS := $(BUILD)/gds/sampler.gds $(BUILD)/extract/sampler.spice
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE ?= $(PYTHON)
 STDLIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS := $(wildcard signoff/*.toml)
 
 SWEEP  := $(BUILD)/sweep
 JOBS   ?= 4
 
-.PHONY: all test pytest signoff sweep crossings clean
+.PHONY: all test pytest signoff sweep crossings sampler-lvs picture clean
 
-all: $(COSIM) $(MAPPED)
+all: $(COSIM) $(MAPPED) $(LAYOUTS)
 
 $(COSIM): rtl/sar_control.sv benches/cosim/sar_control_cosim.sv
 	mkdir -p $(dir $@)
@@ -20,6 +23,27 @@ $(COSIM): rtl/sar_control.sv benches/cosim/sar_control_cosim.sv
 $(MAPPED): rtl/sar_control.sv scripts/map_logic.tcl
 	mkdir -p $(dir $@)
 	STDLIB=$(STDLIB) OUTPUT=$@ TMPDIR=/tmp yosys -q -c scripts/map_logic.tcl
+
+$(BUILD)/gds/sampler.gds: scripts/layout_sampler.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) OUTPUT=$@ $(PYTHON_EXE) scripts/layout_sampler.py
+
+# Magic cannot extract the isolbox, so signoff simulates this netlist
+$(BUILD)/extract/sampler.spice: $(BUILD)/gds/sampler.gds scripts/extract_sampler.py
+	LAYOUT=$< OUTPUT=$@ $(PYTHON) scripts/extract_sampler.py
+
+# Stands in for signoff's LVS of the sampler, which refuses the isolbox: the
+# transistors and capacitors that Magic extracts against the schematic
+sampler-lvs: $(BUILD)/extract/sampler.spice
+	grep -v '^C' $< > $(BUILD)/extract/sampler_devices.spice
+	sed 's/\$$.*//' circuits/sampler.spice > $(BUILD)/extract/sampler_schematic.spice
+	cd $(BUILD)/extract && netgen -batch lvs "sampler_devices.spice sampler" \
+	    "sampler_schematic.spice sampler" $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl \
+	    sampler_lvs.out > sampler_lvs.log
+	grep -q 'Circuits match uniquely' $(BUILD)/extract/sampler_lvs.out
+
+picture: $(BUILD)/gds/sampler.gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) LAYOUT=$< OUTPUT=doc/sampler_layout.png $(PYTHON_EXE) scripts/layout_png.py
 
 test: all pytest signoff
 

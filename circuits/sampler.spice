@@ -35,8 +35,9 @@ xpumpn pump late4 vss vss sg13_lv_nmos w=0.6u l=0.13u
 xpumpp pump late4 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xpump neg pump cap_cmim w=12u l=12u                           $ 210 fF
 xnegcap neg vss cap_cmim w=24u l=24u                          $ 850 fF, sets the kick and the drift
-xnegbox neg vdd vss isolbox w=6u l=4u                         $ holds xreln, xclamp and both xpd
-xwneg neg vss cparasitic c=3f
+* The drawn well is 9.76 um long, since its five devices stand in one row
+* between the ring and the tracks (was 4 um).
+xnegbox neg vdd vss isolbox w=6u l=9.76u                      $ holds xreln, xclamp and both xpd
 
 * SWITCHES
 xp vinp topp sample sampleb neg vdd vss sampler_switch
@@ -53,22 +54,21 @@ xwelldn well sampleb vss vss sg13_lv_nmos w=0.5u l=0.13u      $ boot bottom and 
 
 * The switch, its bottom-plate follower and xhold sit in an isolated p-well
 * tied to the boot bottom, so the gate never sees vdd + vin against its body.
-xwellbox well vdd vss isolbox w=7u l=5u                       $ holds xsw, xin and xhold
+* The drawn well is 8.7 um long to hold the three devices and the well tie in
+* one row (was 5 um).
+xwellbox well vdd vss isolbox w=7u l=8.7u                     $ holds xsw, xin and xhold
 
 * CHARGE AND GATE DRIVE
 xchg boot gate vdd boot sg13_lv_pmos w=1u l=0.13u             $ charges the boot top in a static hold
 xon gate control boot boot sg13_lv_pmos w=0.2u l=0.13u        $ weak, so the pull-down outruns it, and leaks little into neg
 xoff control gate boot boot sg13_lv_pmos w=0.5u l=0.13u       $ turns xon off as the gate falls
-xlink control sample well vss sg13_lv_nmos w=1u l=0.13u       $ must overcome xoff at track start
+* With the drawn wiring on gate and control (about 9 and 8 fF) a 1 um xlink
+* lost the track start to xoff at slow and the switch stayed open.
+xlink control sample well vss sg13_lv_nmos w=2u l=0.13u       $ must overcome xoff at track start
 xhold control gate well well sg13_lv_nmos w=0.5u l=0.13u      $ holds xon on when vin nears vdd
 
 * GATE PULL-DOWN
 xcas gate vdd middle middle sg13_lv_nmos w=1u l=0.13u         $ holds xpd's drain below vdd
 xpd middle sampleb neg neg sg13_lv_nmos w=1u l=0.13u          $ sets the aperture delay, 0.3 ns to 0.5 V at slow
-xmidbox middle vdd vss isolbox w=5u l=5u                      $ own well keeps xcas drain-to-body under 1.65 V
-
-* WIRING ESTIMATES
-xwgate gate vss cparasitic c=2f
-xwboot boot vss cparasitic c=2f
-xwwell well vss cparasitic c=2f
+xmidbox middle vdd vss isolbox w=5u l=5.17u                   $ own well keeps xcas drain-to-body under 1.65 V, 5.17 um to fit its tie (was 5)
 .ends sampler_switch

@@ -239,3 +239,64 @@ Cell pins out of order in the mapped netlist
    The cell library was read after the check, so Yosys saw the mapped cells as
    unknown modules and every output as undriven. The Liberty is now read
    first.
+
+Sampler layout
+--------------
+
+Isolated wells too small for their devices
+   ``scripts/layout_sampler.py`` places each isolated well's devices and its
+   well tie in one row, 0.6 um inside the well, which the kit's nmosi.b rule
+   (1.24 um from nBuLay to Activ) needs. The schematic's wells did not hold
+   them. The negative bias well grew from 4 to 9.76 um in length, the switch
+   well from 5 to 8.7 um and the cascode well from 5 to 5.17 um. Their widths
+   are unchanged.
+
+Ring ties of the isolated wells
+   One contact on each isolbox ring left most of the ring more than 6 um
+   from a contact (LU.d). Contacts now run up both sides of every ring. The
+   kit's LVS deck does not count the ring as a tie, since it lies under the
+   diode marker.
+
+Narrow devices in the PCells
+   Under 0.3 um (xreln, xrelp, xon) the nmos and pmos PCells put the source
+   and drain pads above the channel and start their Metal1 20 nm above the
+   device's origin. The gate contact then sat 0.14 um from the pads (M1.b)
+   and the stubs from the origin left the strips open (M1.d). Both now start
+   from the tops of the PCell's own shapes.
+
+Switch stayed open with the drawn wiring
+   The first extraction of the sampler closed the switch once and never
+   again at slow (``signoff sim signoff/millivolt_iq_sar.toml thd --corner
+   slow`` gave -11.9 dBc). At each track start xlink must pull control down
+   before xoff, fed from the boot top, charges the floating well through it.
+   The gate carried 20.5 fF of wiring, control 16 fF and sampleb 80 fF, with
+   2.1 fF between gate and control, because every column stood outside the
+   side groups and the tracks were 0.55 um apart. The columns now stand at
+   the middle of their own stubs, the pitch is 0.8 um, and gate, control and
+   well never run on neighbouring tracks. That left 9.3, 8.0 and 10.2 fF,
+   and the switch still stayed open. A hand run with only the grounded
+   wiring capacitors closed it, as did one with only the coupling ones, so
+   the margin was simply spent. xlink is now 2 um, and the thd run gives
+   -87.9 dBc at slow.
+
+Plate track under the input
+   With a top plate track in the channel below the switch, the plate's
+   strip crossed the vin track and the feedthrough bench gave -74.9 dB at
+   tt. The plate now leaves on a Metal2 pin over its own strip. The
+   remaining 0.56 fF from vin to the plate lies inside xsw, whose shared
+   drain strip runs between its two source strips.
+
+No extraction or LVS of the isolbox
+   Magic extracts no isolbox, so ``signoff extract`` asks for the project's
+   own netlist. ``scripts/extract_sampler.py`` flattens the layout, extracts
+   it with Magic (capacitance only) and appends the five isolbox lines that
+   the layout script writes beside the GDS. Flattening matters, because in
+   a hierarchical extraction Magic gives each PCell's transistor the
+   substrate as its body. ``signoff run signoff/sampler.toml`` refuses the
+   schematic's isolbox in LVS ("neither a defined subcircuit nor a device of
+   the kit"), although the kit's models define it. The kit's KLayout deck
+   extracts the five isolboxes but connects their nBuLay terminal to
+   nothing, so it cannot match either. ``make sampler-lvs`` runs netgen with
+   the kit's setup on Magic's transistors and capacitors against the
+   schematic and stands in until then. It does not check the isolboxes,
+   which come from the layout script.

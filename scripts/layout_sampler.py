@@ -422,7 +422,6 @@ def build(drawing):
 
     # SIDE GROUPS
     # Drawn for xp on the left and mirrored for xn on the right
-    outer = {}
     for prefix, sign in (("xp", 1), ("xn", -1)):
         drawing.sign = sign
 
@@ -434,7 +433,6 @@ def build(drawing):
             width = group_width(drawing, items)
             x = -side_start[row] - width
             draw_group(drawing, plan, items, x, bases[row], row, names, boxes)
-            outer[row] = x
             if row == "P":
                 # One NWell at boot under the three PMOS and their tie
                 height = max(finger(item) for item in items)

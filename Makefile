@@ -3,7 +3,7 @@ BUILD  := build
 
 COSIM  := $(BUILD)/cosim/sar_control.vvp
 MAPPED := $(BUILD)/logic/sar_control_mapped.spice
-LAYOUTS := $(BUILD)/gds/comparator.gds
+LAYOUTS := $(BUILD)/gds/comparator.gds $(BUILD)/gds/sampler.gds $(BUILD)/extract/sampler.spice
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= $(PYTHON)
 STDLIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -12,7 +12,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SWEEP  := $(BUILD)/sweep
 JOBS   ?= 4
 
-.PHONY: all test pytest signoff sweep crossings picture clean
+.PHONY: all test pytest signoff sweep crossings sampler-lvs picture clean
 
 all: $(COSIM) $(MAPPED) $(LAYOUTS)
 
@@ -28,10 +28,31 @@ $(BUILD)/gds/comparator.gds: scripts/layout_comparator.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) OUTPUT=$@ $(PYTHON_EXE) scripts/layout_comparator.py
 
-picture: $(BUILD)/gds/comparator.gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) LAYOUT=$< OUTPUT=doc/comparator_layout.png $(PYTHON_EXE) scripts/layout_png.py
+$(BUILD)/gds/sampler.gds: scripts/layout_sampler.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) OUTPUT=$@ $(PYTHON_EXE) scripts/layout_sampler.py
 
-test: all pytest signoff
+# Magic cannot extract the isolbox, so signoff simulates this netlist
+$(BUILD)/extract/sampler.spice: $(BUILD)/gds/sampler.gds scripts/extract_sampler.py
+	LAYOUT=$< OUTPUT=$@ $(PYTHON) scripts/extract_sampler.py
+
+# Stands in for signoff's LVS of the sampler, which refuses the isolbox: the
+# transistors and capacitors that Magic extracts against the schematic
+sampler-lvs: $(BUILD)/extract/sampler.spice
+	grep -v '^C' $< > $(BUILD)/extract/sampler_devices.spice
+	sed 's/\$$.*//' circuits/sampler.spice > $(BUILD)/extract/sampler_schematic.spice
+	cd $(BUILD)/extract && netgen -batch lvs "sampler_devices.spice sampler" \
+	    "sampler_schematic.spice sampler" $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl \
+	    sampler_lvs.out > sampler_lvs.log
+	grep -q 'Circuits match uniquely' $(BUILD)/extract/sampler_lvs.out
+
+picture: $(BUILD)/gds/comparator.gds $(BUILD)/gds/sampler.gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) LAYOUT=$(BUILD)/gds/comparator.gds OUTPUT=doc/comparator_layout.png \
+	    $(PYTHON_EXE) scripts/layout_png.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) LAYOUT=$(BUILD)/gds/sampler.gds OUTPUT=doc/sampler_layout.png \
+	    $(PYTHON_EXE) scripts/layout_png.py
+
+test: all pytest sampler-lvs signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

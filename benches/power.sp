@@ -95,13 +95,14 @@ tran 50n $&t_end 0 100n
 * UNDECIDED EVALUATIONS
 * An evaluation is undecided when lp and ln are less than vdd/2 apart at the
 * falling edge of the comparator clock. A missing edge fails the measure, and
-* with it the run.
+* with it the run. The latch is read with find-when, not at a time passed
+* through $&, which keeps six digits, so past 100 us the time moves by up to
+* 0.5 ns and can land after the latch has been reset.
 let latch = abs(v(xcore.xcomparator.lp) - v(xcore.xcomparator.ln))
 let undecided = 0
 let evaluation = 1
 repeat $&evaluations
-  meas tran t_decided when v(xcore.comp_clk)=$&vhalf fall=$&evaluation
-  meas tran latch_end find latch at=$&t_decided
+  meas tran latch_end find latch when v(xcore.comp_clk)=$&vhalf fall=$&evaluation
   if latch_end < vhalf
     let undecided = undecided + 1
   end

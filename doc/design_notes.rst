@@ -78,6 +78,62 @@ Power bench supply ramp
    starts at conversion 1, so it ramps in 20 ns. The adc bench keeps its 1 us
    ramp, which runs through.
 
+Power bench does not finish
+   The power bench runs the Yosys-mapped logic on transistors, about 1,550
+   devices on top of the converter. Without guards it stopped with "timestep
+   too small" at a clock edge: at 56.7 us with 100 ns steps, at 19.2 us with
+   25 ns, and at 45 us from a DC start, on the clock, vref or tissue nodes.
+   gmin 1e-10, itl4 100, trap, reltol 1e-3, abstol 1e-10 and chgtol 1e-13 did
+   not help. A clock edge into the whole logic fails Newton in one large step,
+   and the PSP models read no gmin, so every retry starts from the failed
+   solution.
+
+   The bench now has breakpoint-only sources, each loaded by nothing but its
+   own 1 Meg resistor. They put time points 0.2 ns apart through every clk
+   and rst_n edge and 1 ns apart through the supply ramp. With them, and with
+   the comparator guards of the adc bench, the whole run went through at tt
+   (a hand run of the deck that ``signoff sim`` writes).
+
+Power window
+   The window was conversions 1 and 2, and the CDAC's switching energy
+   depends on which phase of the carrier is converted. It is now the group of
+   conversions 1 to 4 (rising sample edges 2 to 6 after release), which holds
+   p, -q, -p and q once each. The boot capacitors reach 1.2 V 30 ns into the
+   run, so reset is held for four clock cycles only (clock from 0.5 us,
+   release at 7.2 us), and the run ends 0.5 us after conversion 4. Conversion
+   1 starts at 36.4 us and the run at 136.9 us.
+
+Power bench run time
+   A time point of the power bench costs about 90 ms, and 86 % of it goes
+   into the device models (3.5 Newton iterations a point). Over a 3.5 us
+   piece KLU cut factoring and solving from 5.7 to 2.5 s of 51 s and left
+   the 44 s of model loading as they were. The whole
+   run holds 30,746 accepted time points. Each conversion takes about 6,000
+   of them: 4,000 in the ten clock half-cycles with a guarded comparator
+   evaluation and 1,900 in the 22 others, most of them in the first
+   nanoseconds after a clk edge. The run needs 46.2 CPU minutes, more than the
+   40 minutes that signoff gives the bench.
+
+   - ``signoff sim signoff/millivolt_iq_sar.toml power --corner tt`` with the
+     guards above was stopped by hand after 16 CPU minutes, once a 37 us
+     piece had shown the cost of a conversion. A hand run of the same deck
+     finished in 46.2 CPU minutes.
+   - One breakpoint in the middle of each clk edge in place of four, with the
+     clock's own two at its corners, gave 8 % fewer points over the 37 us
+     piece and took as long (669 against 633 CPU-s). The signoff run with it
+     timed out at 40 minutes.
+
+Undecided evaluations counted past 100 us
+   The first full run of the power bench counted 8 of 50 evaluations as
+   undecided, every second one from 102.8 us on. The saved waveforms showed
+   each of them decided within 10 ns, with lp and ln 1.2 V apart until the
+   falling comparator clock. The count read the latch at ``at=$&t_decided``,
+   and ``$&`` passes six digits, so 102.8445 us became 102.845 us, 0.5 ns
+   later, when the comparator had already reset lp and ln (within 0.2 ns of
+   the edge). The power bench now reads the latch with ``find latch when``
+   on the same edge. On the waveforms of that run it counts 0 of 50. The adc
+   and droop benches still pass the time through ``$&``.
+
 Excitation before the supplies
    The tissue current ran from t = 0, so vinp sat at 1.0 V while vdd was
    still at 0.28 V, which no front end does. The excitation now starts after
@@ -146,19 +202,6 @@ Gate tunnelling of the input pair
    about 0.16 mV for each full-scale decision (0.03 mV at tt). It acts only
    while the plates are far apart. It is not fixed. A self-timed shut-off of
    the pair after the decision would remove it.
-
-Power bench does not finish
-   The power bench runs the Yosys-mapped logic on transistors, about 1,550
-   devices on top of the converter, at about 0.2 s a time point. It stops
-   with "timestep too small" at a clock edge: at 56.7 us with 100 ns steps,
-   at 19.2 us with 25 ns, and at 45 us from a DC start, on the clock, vref or
-   tissue nodes. Ramps of 100 ns and more stop in the isolated well diode as
-   vdd passes 0.2 to 0.3 V. gmin 1e-10, itl4 100, trap, reltol 1e-3, abstol
-   1e-10 and chgtol 1e-13 did not help. The mapped logic alone stops at the
-   first clock edge after reset with 100 ns steps and runs through 20 us with
-   5 ns steps, which would take about an hour for the whole window. The row
-   stays open. The adc bench prints ``analog_uw``, the supply and reference
-   power of everything but the logic over the same window.
 
 Logic mapping
 -------------

@@ -85,5 +85,5 @@ release, or the release that brings it.
      - The SR latch leaves the supply ramp undecided and draws about 22 uW
        until its first decision.
      - Minor
-     - Power is averaged over conversions 1 and 2 after reset.
+     - Power is averaged over conversions 1 to 4 after reset.
      - ``benches/power.sp``.

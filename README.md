@@ -45,14 +45,15 @@ Every figure below comes from the schematic: the hand-written transistor netlist
 | Hold-mode feedthrough, full-scale 250 kHz | -60 dB | -104.6 dB | -148.2 dB | -71.8 dB | feedthrough |
 | THD, full-scale 31/128 MHz held at 1 MS/s | -64 dBc | | -101.0 dBc | | thd |
 | Droop over one conversion, full-scale DC (stretch) | 0.5 LSB | 0.14 LSB | | 7.1 LSB, missed | droop |
-| Total supply and reference power at 40 kS/s | 10 uW | not measured, open | | | power |
+| Total supply and reference power at 40 kS/s, conversions 1 to 4 (hand run of the bench, open) | 10 uW | 1.10 uW | | | power (total_uw) |
+| Its parts: vdd, vref and the mapped logic's own supply | | 0.11, 0.20, 0.79 uW | | | power (vdd_uw, vref_uw, logic_uw) |
 | Supply and reference power without the logic (logic in d_cosim) | | 0.67 uW | | | adc (analog_uw) |
 
 The adc bench also prints the boot capacitor voltage at the first sampling edge (`boot_v`, 1.03 V at tt, 0.95 V at slow and 1.00 V at fast) and the largest voltage across any two terminals of a sampler device (`sampler_vmax`, 1.37 V at tt, 1.31 V at slow and 1.45 V at fast, against 1.65 V). Open items, among them the droop miss at fast and every part not built yet, are listed in `signoff/pending`, which CI prints.
 
 About one whole-converter run in six stops in ngspice with "timestep too small" a few nanoseconds into a comparator decision, on a fixed step for each corner and mismatch sample. Mismatch sample 2 at tt is one of them, so the two mismatch rows are open (doc/design_notes.rst).
 
-The power bench, which runs the Yosys-mapped logic on transistors, does not finish yet: ngspice stops at a clock edge (doc/design_notes.rst). The converter without its logic draws 0.67 uW over the same window at tt (1.96 uW at fast, 70 C), so the logic has about 9 uW of the budget left.
+The power bench runs the Yosys-mapped logic on transistors and averages over the group of conversions 1 to 4. It does not fit the 40 minutes that signoff gives it: a hand run of the deck that `signoff sim signoff/millivolt_iq_sar.toml power --corner tt` writes took 46.2 CPU minutes, so the row stays open (doc/design_notes.rst). That run counted 8 of its 50 comparator evaluations as undecided, which came from reading the latch 0.5 ns late. The bench now reads it on the edge itself, which counts 0 on the saved waveforms of the same run. The converter without its logic draws 0.67 uW over conversions 1 and 2 at tt (adc bench, `analog_uw`, 1.96 uW at fast, 70 C).
 
 The whole-converter run (420 us, 16 conversions, `signoff sim signoff/millivolt_iq_sar.toml adc --corner X --samples 0`) took 4.4 CPU minutes at tt, 4.6 at slow and 4.1 at fast on this machine, one ngspice thread each, against a budget of 8. This is a measurement, not a timed test.
 

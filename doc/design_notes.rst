@@ -101,15 +101,14 @@ Power window
    p, -q, -p and q once each. The boot capacitors reach 1.2 V 30 ns into the
    run, so reset is held for four clock cycles only (clock from 0.5 us,
    release at 7.2 us), and the run ends 0.5 us after conversion 4. Conversion
-   1 starts at 36.4 us and the run at 136.9 us.
+   1 starts at 36.4 us and the run ends at 136.9 us.
 
 Power bench run time
    A time point of the power bench costs about 90 ms, and 86 % of it goes
    into the device models (3.5 Newton iterations a point). Over a 3.5 us
    piece KLU cut factoring and solving from 5.7 to 2.5 s of 51 s and left
-   the 44 s of model loading as they were. The whole
-   run holds 30,746 accepted time points. Each conversion takes about 6,000
-   of them: 4,000 in the ten clock half-cycles with a guarded comparator
+   the 44 s of model loading as they were. The whole run holds 30,746
+   accepted time points. Each conversion takes about 6,000 of them: 4,000 in the ten clock half-cycles with a guarded comparator
    evaluation and 1,900 in the 22 others, most of them in the first
    nanoseconds after a clk edge. The run needs 46.2 CPU minutes, more than the
    40 minutes that signoff gives the bench.

@@ -69,21 +69,21 @@ rguardrst guardrst 0 1meg
 * of conversion 0 begins on the third. The comparator evaluates in cycles 5
 * to 14 of every conversion.
 .param t_cycle0={t_clock_on + (floor((t_release - t_clock_on)/tclk) + 3)*tclk}
-xguard5 evaluation_guard delay={t_cycle0 + 5*tclk} period={16*tclk}
-xguard6 evaluation_guard delay={t_cycle0 + 6*tclk} period={16*tclk}
-xguard7 evaluation_guard delay={t_cycle0 + 7*tclk} period={16*tclk}
-xguard8 evaluation_guard delay={t_cycle0 + 8*tclk} period={16*tclk}
-xguard9 evaluation_guard delay={t_cycle0 + 9*tclk} period={16*tclk}
-xguard10 evaluation_guard delay={t_cycle0 + 10*tclk} period={16*tclk}
-xguard11 evaluation_guard delay={t_cycle0 + 11*tclk} period={16*tclk}
-xguard12 evaluation_guard delay={t_cycle0 + 12*tclk} period={16*tclk}
-xguard13 evaluation_guard delay={t_cycle0 + 13*tclk} period={16*tclk}
-xguard14 evaluation_guard delay={t_cycle0 + 14*tclk} period={16*tclk}
+xguard5 evaluation_guard_typical delay={t_cycle0 + 5*tclk} period={16*tclk}
+xguard6 evaluation_guard_typical delay={t_cycle0 + 6*tclk} period={16*tclk}
+xguard7 evaluation_guard_typical delay={t_cycle0 + 7*tclk} period={16*tclk}
+xguard8 evaluation_guard_typical delay={t_cycle0 + 8*tclk} period={16*tclk}
+xguard9 evaluation_guard_typical delay={t_cycle0 + 9*tclk} period={16*tclk}
+xguard10 evaluation_guard_typical delay={t_cycle0 + 10*tclk} period={16*tclk}
+xguard11 evaluation_guard_typical delay={t_cycle0 + 11*tclk} period={16*tclk}
+xguard12 evaluation_guard_typical delay={t_cycle0 + 12*tclk} period={16*tclk}
+xguard13 evaluation_guard_typical delay={t_cycle0 + 13*tclk} period={16*tclk}
+xguard14 evaluation_guard_typical delay={t_cycle0 + 14*tclk} period={16*tclk}
 
 * The run covers conversions 0 to 4 and ends 0.5 us after the rising sample
 * edge that closes conversion 4.
 .param conversions=5
-.csparam vhalf={vdd/2} t_release={t_release} evaluations={10*conversions}
+.csparam vhalf={vdd/2} vedge={0.9*vdd} t_release={t_release} evaluations={10*conversions}
 .csparam t_end={t_cycle0 + 16*conversions*tclk + 0.5u}
 
 .control
@@ -94,15 +94,16 @@ tran 50n $&t_end 0 100n
 
 * UNDECIDED EVALUATIONS
 * An evaluation is undecided when lp and ln are less than vdd/2 apart at the
-* falling edge of the comparator clock. A missing edge fails the measure, and
-* with it the run. The latch is read with find-when, not at a time passed
+* falling edge of the comparator clock, read where comp_clk has fallen to
+* 0.9 vdd, before the reset devices start. A missing edge fails the measure,
+* and with it the run. The latch is read with find-when, not at a time passed
 * through $&, which keeps six digits, so past 100 us the time moves by up to
 * 0.5 ns and can land after the latch has been reset.
 let latch = abs(v(xcore.xcomparator.lp) - v(xcore.xcomparator.ln))
 let undecided = 0
 let evaluation = 1
 repeat $&evaluations
-  meas tran latch_end find latch when v(xcore.comp_clk)=$&vhalf fall=$&evaluation
+  meas tran latch_end find latch when v(xcore.comp_clk)=$&vedge fall=$&evaluation
   if latch_end < vhalf
     let undecided = undecided + 1
   end

@@ -17,15 +17,15 @@ vguard guard 0 pwl(0 0
 rguard guard 0 1meg
 .ends evaluation_guard
 
-* The same through the first 9 ns alone, for a bench that runs at tt only,
-* where the latch decides within about 7 ns of the clock edge. Each
-* breakpoint costs a few time points of the whole circuit, which are dear
-* with the logic on transistors.
+* The same through the first 9.5 ns alone, at half the density, for a bench
+* that runs at tt only, where the latch's time constant is at least 70 ps and
+* it decides within about 7 ns of the clock edge. Each breakpoint costs a few
+* time points of the whole circuit, which are dear with the logic on
+* transistors.
 .subckt evaluation_guard_typical delay=0 period=25u
 vguard guard 0 pwl(0 0
-+ 2.5n 1 2.75n 0 3n 1 3.25n 0 3.5n 1 3.75n 0 4n 1 4.25n 0 4.5n 1 4.75n 0
-+ 5n 1 5.25n 0 5.5n 1 5.75n 0 6n 1 6.25n 0 6.5n 1 6.75n 0 7n 1 7.25n 0
-+ 7.5n 1 7.75n 0 8n 1 8.25n 0 8.5n 1 8.75n 0 9n 1
++ 2.5n 1 3n 0 3.5n 1 4n 0 4.5n 1 5n 0 5.5n 1 6n 0 6.5n 1 7n 0
++ 7.5n 1 8n 0 8.5n 1 9n 0 9.5n 1
 + {period} 0) r=0 td={delay}
 rguard guard 0 1meg
 .ends evaluation_guard_typical

@@ -138,6 +138,17 @@ Power bench run time
      clock's own two at its corners, gave 8 % fewer points over the 37 us
      piece and took as long (669 against 633 CPU-s). The signoff run with it
      timed out at 40 minutes.
+   - With the drawn sampler and comparator extracted, and the evaluation
+     guard cut to 2.5 to 9 ns at 0.25 ns (``evaluation_guard_typical``, 26
+     breakpoints in place of 61), ``signoff sim
+     signoff/millivolt_iq_sar.toml power --corner tt`` still timed out at 40
+     minutes (39.6 CPU minutes, with other runs on the machine).
+   - The bench runs at tt alone, where the latch's time constant is at least
+     70 ps, so its guard now places a breakpoint every 0.5 ns from 2.5 to
+     9.5 ns (15 breakpoints). The step then stays under about 200 ps, which
+     second-order gear follows as long as it is under four time constants.
+     The run is given an hour, and a row holds its undecided evaluations at
+     0.
 
 Undecided evaluations counted past 100 us
    The first full run of the power bench counted 8 of 50 evaluations as

@@ -81,7 +81,8 @@ sweep: all
 	    signoff sim -D adc_deck=$(SWEEP)/adc_$$name.sp signoff/millivolt_iq_sar.toml adc --corner tt \
 	        --samples 0 --out $(SWEEP)/$$name > $(SWEEP)/$$name.log 2>&1 & \
 	done < benches/sweep_tissues.txt; wait
-	$(PYTHON) scripts/sweep_table.py $(SWEEP) benches/sweep_tissues.txt > doc/sweeps.rst
+	$(PYTHON) scripts/sweep_table.py $(SWEEP) benches/sweep_tissues.txt \
+	    $$(git rev-parse --short HEAD 2>/dev/null) > doc/sweeps.rst
 
 # Each block's shortest bench at the crossings of the ranges, outside CI
 crossings: all

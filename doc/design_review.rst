@@ -60,8 +60,8 @@ release, or the release that brings it.
      - Minor
      - The iq rows also run with three fixed-seed mismatch samples, and the
        reformatter tests add a 20 LSB offset.
-     - Rows iq_magnitude_mismatch and iq_phase_mismatch (samples 1 and 3
-       run, sample 2 stops in ngspice and is open in ``signoff/pending``),
+     - Rows iq_magnitude_mismatch and iq_phase_mismatch (three samples in
+       CI, ten at tt and at slow in ``make sweep``),
        ``tests/test_reformat.py``.
    * - DR7
      - The top-plate parasitic came to about 28 fF against a 22 fF budget.

@@ -34,53 +34,49 @@ The input is sampled on the falling clk edge of cycle 4, which is also the phase
 
 ## Results
 
-Every figure in the table below comes from the schematic: the hand-written transistor netlists with estimated wire loads, the RTL in d_cosim (the power bench runs the Yosys-mapped logic on transistors instead). These runs were made before the comparator was drawn, and the model does not exist yet. The whole converter now simulates the extracted comparator (see below). Each row was made by `signoff sim signoff/millivolt_iq_sar.toml BENCH`, which runs the bench at the row's corners (the droop figure at tt with `--corner tt`), and is checked again by `signoff run` in CI.
+The schematic column comes from the hand-written transistor netlists with the RTL in d_cosim (the power bench runs the Yosys-mapped logic on transistors instead). The extracted column comes from the same benches with the sampler and the comparator simulated from their drawn layouts, extracted with capacitance, and the CDAC and its drivers still schematic. Each figure names its run, and `signoff run` checks every row again in CI. The model does not exist yet.
 
-| Figure | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| Magnitude error, tissue 358 ohm at -10.3 deg, 16 conversions | 2 % | 0.26 % | 0.03 % | 0.33 % | adc |
-| Phase error, same run | 1 deg | 0.24 deg | 0.37 deg | 0.24 deg | adc |
-| Magnitude error, fixed-seed mismatch samples 1 and 3 at tt (sample 2 does not finish, open) | 2 % | 0.29, 0.42 % | | | adc |
-| Phase error, same samples | 1 deg | 0.16, 0.18 deg | | | adc |
-| Hold-mode feedthrough, full-scale 250 kHz | -60 dB | -104.6 dB | -148.2 dB | -71.8 dB | feedthrough |
-| THD, full-scale 31/128 MHz held at 1 MS/s | -64 dBc | | -101.0 dBc | | thd |
-| Droop over one conversion, full-scale DC (stretch) | 0.5 LSB | 0.14 LSB | | 7.1 LSB, missed | droop |
-| Total supply and reference power at 40 kS/s, conversions 1 to 4 (hand run of the bench, open) | 10 uW | 1.10 uW | | | power (total_uw) |
-| Its parts: vdd, vref and the mapped logic's own supply | | 0.11, 0.20, 0.79 uW | | | power (vdd_uw, vref_uw, logic_uw) |
-| Supply and reference power without the logic (logic in d_cosim) | | 0.67 uW | | | adc (analog_uw) |
-
-The adc bench also prints the boot capacitor voltage at the first sampling edge (`boot_v`, 1.03 V at tt, 0.95 V at slow and 1.00 V at fast) and the largest voltage across any two terminals of a sampler device (`sampler_vmax`, 1.37 V at tt, 1.31 V at slow and 1.45 V at fast, against 1.65 V). Open items, among them the droop miss at fast and every part not built yet, are listed in `signoff/pending`, which CI prints.
-
-About one whole-converter run in six stops in ngspice with "timestep too small" a few nanoseconds into a comparator decision, on a fixed step for each corner and mismatch sample. Mismatch sample 2 at tt is one of them, so the two mismatch rows are open (doc/design_notes.rst).
-
-The power bench runs the Yosys-mapped logic on transistors and averages over the group of conversions 1 to 4. It does not fit the 40 minutes that signoff gives it: a hand run of the deck that `signoff sim signoff/millivolt_iq_sar.toml power --corner tt` writes took 46.2 CPU minutes, so the row stays open (doc/design_notes.rst). That run counted 8 of its 50 comparator evaluations as undecided, which came from reading the latch 0.5 ns late. The bench now reads it on the edge itself, which counts 0 on the saved waveforms of the same run. The converter without its logic draws 0.67 uW over conversions 1 and 2 at tt (adc bench, `analog_uw`, 1.96 uW at fast, 70 C).
-
-The whole-converter run (420 us, 16 conversions, `signoff sim signoff/millivolt_iq_sar.toml adc --corner X --samples 0`) took 4.4 CPU minutes at tt, 4.6 at slow and 4.1 at fast on this machine, one ngspice thread each, against a budget of 8. This is a measurement, not a timed test. With the extracted comparator the runs give 0.26 % and 0.24 deg at tt, 0.26 % and 0.24 deg at slow and 0.42 % and 0.17 deg at fast, with no undecided evaluation (`analog_uw` 0.42, 0.42 and 0.53 uW). The tt run took 8.3 CPU minutes, over the budget of 8, and slow and fast 17.8 together. Before the adc bench held its step fine through each evaluation, the same run stopped with "timestep too small" at 187.9 us.
-
-### Comparator layout
-
-The comparator is drawn by `scripts/layout_comparator.py` from the kit's PCells and signed off as its own block by `signoff run signoff/comparator.toml`, which checks DRC and LVS and runs the comparator bench on the extracted netlist at tt, slow and fast. The input pair is split into four two-finger devices in an A B B A row between two dummies. Outside that row each p-side net is wired as the mirror image of its n-side twin, so the extracted lp and ln carry the same wiring capacitance (15.3 fF), and the two integration capacitors lie mirrored below the block. `make picture` draws doc/comparator_layout.png.
-
-The kit's DRC deck finds no error, LVS matches 28 devices and 7 ports, and the extraction holds 101.2 fF of wiring. The block is 26.6 by 44.7 um (1188.8 um2).
-
-| Figure | Limit | tt | slow | fast |
+| Figure | Limit | Schematic: tt, slow, fast | Extracted: tt, slow, fast | Bench |
 |---|---|---|---|---|
-| Wrong, late or undecided evaluations (1 mV and full-scale inputs at cm 0.3, 0.5, 0.7 V) | 0 | 0 | 0 | 0 |
-| Delay at 1 mV | | 13.7 ns | 246.8 ns | 6.0 ns |
-| Energy per decision | | 282 fJ | 233 fJ | 363 fJ |
-| Kickback on floating plates | | 0.029 mV | 0.008 mV | 0.142 mV |
+| Magnitude error, tissue 358 ohm at -10.3 deg, 16 conversions | 2 % | 0.26, 0.26, 0.26 % (a) | 0.26, 0.26, 0.29 % | adc |
+| Phase error, same run | 1 deg | 0.24, 0.24, 0.23 deg (a) | 0.24, 0.24, 0.16 deg | adc |
+| Magnitude error, mismatch samples 1 to 3 at tt | 2 % | 0.15, 0.12, 0.26 % (a) | 0.29, 0.29, 0.26 % | adc |
+| Phase error, same samples | 1 deg | 0.14, 0.22, 0.24 deg (a) | 0.16, 0.16, 0.24 deg | adc |
+| Evaluations left undecided, every run above | 0 | 0 (a) | 0 | adc |
+| Hold-mode feedthrough, full-scale 250 kHz | -60 dB | -148.3, -166.9, -97.7 dB (b) | -76.5, -77.3, -75.6 dB | feedthrough |
+| THD, full-scale 31/128 MHz held at 1 MS/s, slow | -64 dBc | -94.4 dBc (b) | -87.9 dBc | thd |
+| Droop over one conversion, full-scale DC, fast (stretch) | 0.5 LSB | 0.076 LSB (b) | 0.12 LSB | droop |
+| Total supply and reference power at 40 kS/s, conversions 1 to 4, tt | 10 uW | 1.10 uW (c) | 1.16 uW (d) | power |
 
-Every figure of this section comes from the extracted layout in `signoff run signoff/comparator.toml`. On the schematic the same bench gives a delay of 8.7 ns and 164 fJ at tt (`signoff sim signoff/comparator.toml comparator --corner tt --schematic`). The bench puts a breakpoint every 100 ps through the first 40 ns of each evaluation and counts the evaluations whose lp and ln are less than half the supply apart when the clock falls. It took about 3 CPU minutes a corner.
+- (a) `signoff sim signoff/millivolt_iq_sar.toml adc --corner tt,slow,fast --samples 3`, on the sampler with its negative hold bias, before either block was drawn.
+- (b) `signoff sim signoff/millivolt_iq_sar.toml BENCH --corner X`, same sampler, schematic.
+- (c) A hand run of the deck that `signoff sim signoff/millivolt_iq_sar.toml power --corner tt` writes, with the comparator guarded through 31 ns of each evaluation: 0.11 uW from vdd, 0.20 uW from vref and 0.79 uW for the mapped logic, from its own supply.
+- (d) 0.17 uW from vdd, 0.20 uW from vref and 0.79 uW for the mapped logic, with no undecided evaluation.
+- Extracted: `bash .ci/run` on a clean clone of commit 38f8d52 (47.5 minutes on 8 cores, SIGNOFF PASS for the comparator and SIGNOFF OPEN for the converter and the sampler, with only the rows of `signoff/pending` open).
+
+The adc bench also prints the boot capacitor voltage at the first sampling edge (`boot_v`), the largest voltage across any two terminals of a sampler device (`sampler_vmax`, at most 1.65 V), the lowest input within 20 ns after any sampling edge (`vin_min_mv`) and the signed errors, where a lag shows as a negative phase error. In the extracted runs `boot_v` is 0.98, 0.91 and 1.02 V at tt, slow and fast, `sampler_vmax` 1.43, 1.34 and 1.54 V, `vin_min_mv` 127, 133 and 123 mV, and the signed phase error -0.24, -0.24 and -0.16 deg. The analog supply and reference power with the logic in d_cosim (`analog_uw`, conversions 1 and 2) is 0.45, 0.44 and 0.57 uW.
+
+Every bench that holds the comparator puts breakpoints through each evaluation (`benches/evaluation_guard.spice`), because ngspice's gear integration otherwise damps the latch's regeneration and leaves it balanced (doc/design_notes.rst). `make sweep` ran the adc bench over mismatch samples 1 to 10 at tt and at slow and over five other tissues and excitation phases, and every run finished with no undecided evaluation (doc/sweeps.rst; those runs simulated the extracted comparator and the sampler's schematic). `make crossings` ran each block's shortest bench at six crossings of the ranges, where every row was met (doc/crossings.rst).
+
+A whole-converter run takes 8 to 10 CPU minutes at each corner with the extracted blocks, against a budget of 12, and the power bench about 35 CPU minutes in the same CI run, against a budget of 35. These are measurements on this machine, one ngspice thread each, while other runs shared it, not timed tests.
+
+### Layouts
+
+The comparator and the sampler are drawn by short KLayout scripts (`scripts/layout_comparator.py`, `scripts/layout_sampler.py`) from the kit's PCells, and each is signed off as its own block by `signoff run signoff/comparator.toml` and `signoff run signoff/sampler.toml`. `make picture` draws doc/comparator_layout.png and doc/sampler_layout.png.
+
+The comparator's input pair is split into four two-finger devices in an A B B A row between two dummies, and every other p-side net is wired as the mirror image of its n-side twin, so the extracted lp and ln carry the same wiring (15.3 fF). The kit's DRC deck finds no error, LVS matches 28 devices and 7 ports, and the block is 26.6 by 44.7 um. Its own row counts wrong, late and undecided decisions for 1 mV (0.5 LSB) and full-scale inputs at input common modes of 0.3, 0.5 and 0.7 V, on the extracted layout, and is met at tt, slow and fast (delay at 1 mV 13.7, 246.8 and 6.0 ns).
+
+The sampler's two switch paths are mirrored about the axis on which the shared hold-bias circuit sits, each with its boot capacitor beside it, and the isolated wells are the kit's isolbox. The kit's DRC deck finds no error and the block is 100.8 by 81.4 um. signoff's LVS refuses the isolbox device, so `make sampler-lvs` stands in for it (netgen with the kit's setup on Magic's extraction, 46 devices and 25 nets), and the project's own extraction (`scripts/extract_sampler.py`) is simulated. Its row, the feedthrough of the sampler with its CDAC load, gives -76.5, -77.3 and -75.6 dB at tt, slow and fast on that extraction.
 
 ## Running it
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and the Icarus co-simulation library (`ivlng`), Icarus Verilog, Yosys, Python 3.11 with pip, and the sign-off tool `signoff`. `signoff` is the project's sign-off and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and the Icarus co-simulation library (`ivlng`), Icarus Verilog, Yosys, KLayout's Python module (in `$PYTHON_EXE` or python3), Magic, Netgen, Python 3.11 with pip, and the sign-off tool `signoff`. `signoff` is the project's sign-off and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 The main job, the whole converter at the typical corner, prints the recovered magnitude and phase:
 
     make && signoff sim signoff/millivolt_iq_sar.toml adc --corner tt --samples 0
 
-The tests (pytest, then `signoff run` on every configuration in `signoff/`, failing on `SIGNOFF FAIL`):
+The tests (pytest, the netgen check of the sampler, then `signoff run` on every configuration in `signoff/`, failing on `SIGNOFF FAIL`):
 
     bash .ci/run
 
@@ -94,7 +90,9 @@ The tests (pytest, then `signoff run` on every configuration in `signoff/`, fail
 | `rtl/sar_control.sv` | Conversion control |
 | `benches/` | ngspice decks run by `signoff`, and the d_cosim wrapper of the RTL |
 | `scripts/map_logic.tcl` | Yosys mapping of the RTL to sg13g2 cells for the power bench |
-| `scripts/layout_comparator.py`, `scripts/layout_png.py` | KLayout script of the comparator layout (`make` writes build/gds/comparator.gds), and its picture |
+| `scripts/layout_comparator.py`, `scripts/layout_sampler.py`, `scripts/layout_png.py` | KLayout scripts of the two drawn blocks (`make` writes build/gds/), and their pictures |
+| `scripts/extract_sampler.py` | Magic extraction of the sampler with its isolated wells |
+| `scripts/sweep_table.py`, `crossings/` | Records of `make sweep` and `make crossings`, outside CI |
 | `iqsar/` | I/Q reformatter, spectrum measurements and the benches' post-processing |
 | `signoff/` | Sign-off configuration, the locked limits and the list of open items |
-| `doc/` | Design review and design notes |
+| `doc/` | Design review, design notes, sweeps, crossings and the layout pictures |

@@ -148,7 +148,8 @@ Power bench run time
      9.5 ns (15 breakpoints). The step then stays under about 200 ps, which
      second-order gear follows as long as it is under four time constants.
      The run is given an hour, and a row holds its undecided evaluations at
-     0.
+     0. In a clean-clone ``bash .ci/run`` it finished in about 35 CPU
+     minutes, with 1.16 uW in all and no undecided evaluation.
 
 Undecided evaluations counted past 100 us
    The first full run of the power bench counted 8 of 50 evaluations as

@@ -24,11 +24,11 @@ $(MAPPED): rtl/sar_control.sv scripts/map_logic.tcl
 	mkdir -p $(dir $@)
 	STDLIB=$(STDLIB) OUTPUT=$@ TMPDIR=/tmp yosys -q -c scripts/map_logic.tcl
 
-$(BUILD)/gds/comparator.gds: scripts/layout_comparator.py
+$(BUILD)/gds/comparator.gds: scripts/layout_comparator.py scripts/layout_kit.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) OUTPUT=$@ $(PYTHON_EXE) scripts/layout_comparator.py
 
-$(BUILD)/gds/sampler.gds: scripts/layout_sampler.py
+$(BUILD)/gds/sampler.gds: scripts/layout_sampler.py scripts/layout_kit.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) OUTPUT=$@ $(PYTHON_EXE) scripts/layout_sampler.py
 

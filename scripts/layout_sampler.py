@@ -1,22 +1,13 @@
 """Draw the sampler from the kit's PCells and write build/gds/sampler.gds."""
 
 import os
-import sys
 
-import pya
+from layout_kit import TRACK, Drawing, failure, load_kit
 
 OUTPUT = os.environ.get("OUTPUT", "build/gds/sampler.gds")
 ISOLBOXES = os.path.splitext(OUTPUT)[0] + "_isolbox.spice"
+fail = failure("layout_sampler")
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
-}
-
-TRACK = 0.29      # Metal2 track and via landing width
 PITCH = 0.8       # track pitch in a channel, wide to keep the gate nets light
 GAP = 0.7         # between devices in a row, so neighbouring pSD stays 0.31 apart
 BOX_GAP = 3.0     # beside an isolated well, for nBuLay to other NWell (2.2 um)
@@ -25,97 +16,8 @@ BOX_MARGIN = 0.6  # from an isolated well's edge to the devices inside (nmosi.b)
 RING = 1.05       # isolbox ring width outside its inner well
 
 
-def fail(message):
-    print(f"layout_sampler: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def load_kit():
-    klayout_path = os.environ.get("KLAYOUT_PATH")
-    if not klayout_path:
-        fail("KLAYOUT_PATH is not set")
-    python = os.path.join(klayout_path, "python")
-    sys.path.append(python)
-    sys.path.append(os.path.join(python, "pycell4klayout-api", "source", "python"))
-    try:
-        import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
-    except Exception as error:
-        fail(f"cannot load the SG13_dev PCells from {python}: {error}")
-
-
 def snap(value):
     return round(value / 0.005) * 0.005
-
-
-class Drawing:
-    """Shapes in the top cell. With sign = -1 every x is mirrored about x = 0."""
-
-    def __init__(self):
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell("sampler")
-        self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
-        self.sign = 1
-        self.cells = {}
-
-    def rect(self, layer, x1, y1, x2, y2):
-        x1, x2 = self.sign * x1, self.sign * x2
-        box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.top.shapes(self.index[layer]).insert(box)
-
-    def square(self, layer, x, y, size):
-        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def text(self, layer, name, x, y):
-        self.top.shapes(self.index[layer]).insert(pya.DText(name, self.sign * x, y))
-
-    def cell(self, kind, params):
-        key = (kind, tuple(sorted(params.items())))
-        if key not in self.cells:
-            cell = self.layout.create_cell(kind, "SG13_dev", params)
-            if cell is None:
-                fail(f"the kit has no PCell {kind} with {params}")
-            if cell.bbox().empty():
-                fail(f"PCell {kind} with {params} is empty")
-            self.cells[key] = cell
-        return self.cells[key]
-
-    def pcell(self, kind, params, x, y):
-        """Place a PCell with its origin at (x, y), mirrored with the drawing."""
-        cell = self.cell(kind, params)
-        if self.sign > 0:
-            trans = pya.DTrans(x, y)
-        else:
-            trans = pya.DTrans(pya.DTrans.M90, -x, y)
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
-        return cell
-
-    def shapes_of(self, cell, layer):
-        boxes = {(round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3))
-                 for b in (s.dbox for s in cell.each_shape(self.index[layer]) if s.is_box())}
-        return sorted(boxes)
-
-    # Via stacks, each cut with 0.05 um of metal around it
-    def via1(self, x, y, pad=TRACK):
-        self.square("Metal1", x, y, 0.31)
-        self.square("Via1", x, y, 0.19)
-        self.square("Metal2", x, y, pad)
-
-    def via2(self, x, y):
-        self.square("Metal2", x, y, TRACK)
-        self.square("Via2", x, y, 0.19)
-        self.square("Metal3", x, y, TRACK)
-
-    def via3(self, x, y):
-        self.square("Metal3", x, y, TRACK)
-        self.square("Via3", x, y, 0.19)
-        self.square("Metal4", x, y, 0.38)
-
-    def via4(self, x, y):
-        self.square("Metal4", x, y, TRACK)
-        self.square("Via4", x, y, 0.19)
-        self.square("Metal5", x, y, TRACK)
 
 
 def mos(kind, w, l, strips, gate, name, ng=1):
@@ -585,8 +487,8 @@ def build(drawing):
 
 
 def main():
-    load_kit()
-    drawing = Drawing()
+    load_kit(fail)
+    drawing = Drawing("sampler", fail, via1_metal1=0.31)
     boxes = build(drawing)
     try:
         os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)

@@ -90,7 +90,7 @@ The tests (pytest, the netgen check of the sampler, then `signoff run` on every 
 | `rtl/sar_control.sv` | Conversion control |
 | `benches/` | ngspice decks run by `signoff`, and the d_cosim wrapper of the RTL |
 | `scripts/map_logic.tcl` | Yosys mapping of the RTL to sg13g2 cells for the power bench |
-| `scripts/layout_comparator.py`, `scripts/layout_sampler.py`, `scripts/layout_png.py` | KLayout scripts of the two drawn blocks (`make` writes build/gds/), and their pictures |
+| `scripts/layout_comparator.py`, `scripts/layout_sampler.py`, `scripts/layout_kit.py`, `scripts/layout_png.py` | KLayout scripts of the two drawn blocks (`make` writes build/gds/), their shared drawing helpers, and their pictures |
 | `scripts/extract_sampler.py` | Magic extraction of the sampler with its isolated wells |
 | `scripts/sweep_table.py`, `crossings/` | Records of `make sweep` and `make crossings`, outside CI |
 | `iqsar/` | I/Q reformatter, spectrum measurements and the benches' post-processing |

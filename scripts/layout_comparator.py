@@ -204,16 +204,7 @@ def build(drawing):
 
             # Gate strap and contact, then up to the gate track
             top = base + finger
-            strap_bottom = top + 0.25
-            strap_top = top + 0.55
-            for g in gates:
-                drawing.rect("GatPoly", x + g[0], top, x + g[1], strap_top)
-            first = x + gates[0][0]
-            last = x + gates[-1][1]
-            center = (first + last) / 2
-            drawing.rect("GatPoly", min(first, center - 0.15), strap_bottom,
-                         max(last, center + 0.15), strap_top)
-            drawing.square("Cont", center, top + 0.4, 0.16)
+            center = drawing.gate_strap(x, gates, top)
             entry = entry_of("G" + row, spec["gate"], center)
             track = tracks[("G" + row, entry)]
             drawing.rect("Metal1", center - 0.13, top + 0.27, center + 0.13, track)

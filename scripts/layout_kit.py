@@ -88,6 +88,19 @@ class Drawing:
                  for b in (s.dbox for s in cell.each_shape(self.index[layer]) if s.is_box())}
         return sorted(boxes)
 
+    def gate_strap(self, x, gates, top):
+        """Poly from each finger up to a strap across them all, with one contact; returns its x."""
+        strap_bottom = top + 0.25
+        strap_top = top + 0.55
+        for g in gates:
+            self.rect("GatPoly", x + g[0], top, x + g[1], strap_top)
+        first = x + gates[0][0]
+        last = x + gates[-1][1]
+        center = (first + last) / 2
+        self.rect("GatPoly", min(first, center - 0.15), strap_bottom, max(last, center + 0.15), strap_top)
+        self.square("Cont", center, top + 0.4, 0.16)
+        return center
+
     # Via stacks, each cut with 0.05 um of metal around it
     def via1(self, x, y, pad=TRACK):
         self.square("Metal1", x, y, self.via1_metal1)

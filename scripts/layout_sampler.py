@@ -215,16 +215,7 @@ def draw_device(drawing, plan, spec, x, base, row, names):
     # Gate strap and contact, then up to the gate track. Under 0.3 um the
     # source and drain pads stand above the channel.
     top = base + max(finger(spec), max(box[3] for box in drawing.shapes_of(cell, "Activ")))
-    strap_bottom = top + 0.25
-    strap_top = top + 0.55
-    for g in gates:
-        drawing.rect("GatPoly", x + g[0], top, x + g[1], strap_top)
-    first = x + gates[0][0]
-    last = x + gates[-1][1]
-    center = (first + last) / 2
-    drawing.rect("GatPoly", min(first, center - 0.15), strap_bottom,
-                 max(last, center + 0.15), strap_top)
-    drawing.square("Cont", center, top + 0.4, 0.16)
+    center = drawing.gate_strap(x, gates, top)
     net = names(spec["gate"])
     track = plan.tracks.get((gate_band, net))
     if track is None:

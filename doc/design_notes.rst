@@ -281,6 +281,16 @@ Gate tunnelling of the input pair
 Comparator layout
 -----------------
 
+PCell library lost its own temporary file
+   A clean-clone run of ``signoff run signoff/comparator.toml`` failed one
+   planted fault because its build stopped: the layout script could not load
+   the kit's PCells, for want of ``/tmp/via_stack_code_pre.py``. The kit's
+   library writes each PCell module, preprocessed, to that fixed name in the
+   temporary folder and deletes it once loaded, and signoff builds the two
+   faults at the same time, so one build deleted the other's file.
+   ``scripts/layout_kit.py`` now gives each process a temporary folder of its
+   own before it loads the library.
+
 Wire loads refused by LVS
    The schematic still carried its estimated wire loads as ``cparasitic``
    elements, which LVS refuses as ideal elements that cannot be drawn. They

@@ -1,7 +1,10 @@
 """Layers, kit loading and the drawing helpers that both layout scripts use."""
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 import pya
 
@@ -31,6 +34,12 @@ def load_kit(fail):
     python = os.path.join(klayout_path, "python")
     sys.path.append(python)
     sys.path.append(os.path.join(python, "pycell4klayout-api", "source", "python"))
+    # The library writes each PCell module, preprocessed, to one fixed name in
+    # the temporary folder and deletes it after loading, so two scripts that
+    # load it at once (signoff builds its faults side by side) break each
+    # other. Each process gets a folder of its own.
+    tempfile.tempdir = tempfile.mkdtemp(prefix="sg13g2_pcells_")
+    atexit.register(shutil.rmtree, tempfile.tempdir, True)
     try:
         import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
     except Exception as error:

@@ -1,0 +1,126 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from iqsar.bench import SCALAR, NUMBER, BenchError
+
+ROOT = Path(__file__).resolve().parents[1]
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi {kit}/libs.tech/ngspice/osdi/mosvar.osdi
+osdi {kit}/libs.tech/ngspice/osdi/psp103.osdi
+osdi {kit}/libs.tech/ngspice/osdi/psp103_nqs.osdi
+osdi {kit}/libs.tech/ngspice/osdi/r3_cmc.osdi
+"""
+FAILURES = ("error", "fatal", "aborted", "timestep too small", "no such", "failed")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    """Header, netlist and run folder of a sign-off command, from its environment."""
+    names = {"header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST", "folder": "SIGNOFF_DIR"}
+    found = {}
+    for key, name in names.items():
+        value = os.environ.get(name)
+        if not value:
+            raise SimulationError(f"{name} is not set; run this through signoff")
+        found[key] = Path(value)
+    for key in ("header", "netlist"):
+        if not found[key].is_file():
+            raise SimulationError(f"{names[key]} names {found[key]}, which is not a file")
+    return found
+
+
+def _kit():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (Path(root) / "ihp-sg13g2").is_dir():
+        raise SimulationError("PDK_ROOT does not hold ihp-sg13g2")
+    return Path(root) / "ihp-sg13g2"
+
+
+def printed(text, source):
+    """Every 'name = number' line of an ngspice log, by lower-case name; the last value wins."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = SCALAR.match(line)
+        if not match:
+            continue
+        token = (match.group(2).split() or [""])[0]
+        if NUMBER.fullmatch(token):
+            values[match.group(1).lower()] = float(token)
+    return values
+
+
+def run_deck(deck, name, header, netlist, folder, replace=None, timeout=900):
+    """Run a block deck with the sign-off header and netlist in its own folder.
+
+    The deck names its includes as $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $ROOT.
+    Returns the printed figures. Any ngspice error or a missing log fails."""
+    deck = Path(deck)
+    try:
+        text = deck.read_text()
+    except FileNotFoundError:
+        raise SimulationError(f"block deck {deck} is missing") from None
+    text = (text.replace("$SIGNOFF_HEADER", str(header))
+                .replace("$SIGNOFF_NETLIST", str(netlist))
+                .replace("$ROOT", str(ROOT)))
+    for key, value in (replace or {}).items():
+        text = text.replace(key, value)
+
+    run = Path(folder) / name
+    run.mkdir(parents=True, exist_ok=True)
+    (run / ".spiceinit").write_text(SPICEINIT.format(kit=_kit()))
+    (run / "run.sp").write_text(text)
+    log = run / "run.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", "-o", str(log), "run.sp"], cwd=run,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
+    if not log.is_file():
+        raise SimulationError(f"{name}: ngspice left no log ({result.stderr.strip()[:200]})")
+
+    output = log.read_text(errors="replace")
+    for line in output.splitlines() + result.stderr.splitlines():
+        lowered = line.lower()
+        if any(word in lowered for word in FAILURES) and "warning" not in lowered:
+            raise SimulationError(f"{name}: {line.strip()} (see {log})")
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode} (see {log})")
+    return printed(output, log)
+
+
+def require(values, names, source):
+    """The named figures of a block run; a missing one fails."""
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        raise BenchError(f"{source} printed no value for {', '.join(missing)}")
+    return {name: values[name.lower()] for name in names}
+
+
+def main(arguments=None):
+    """Run one block deck under signoff and print what it printed, for design work."""
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if len(arguments) != 1:
+        print("usage: python3 -m iqsar.blocks DECK", file=sys.stderr)
+        return 2
+    try:
+        places = environment()
+        deck = Path(arguments[0])
+        values = run_deck(deck, deck.stem, places["header"], places["netlist"], places["folder"])
+    except (SimulationError, BenchError) as error:
+        print(f"iqsar.blocks: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -278,6 +278,56 @@ Gate tunnelling of the input pair
    while the plates are far apart. It is not fixed. A self-timed shut-off of
    the pair after the decision would remove it.
 
+Comparator model decks
+----------------------
+
+Fine staircase parsed with the coarse count
+   The offset deck runs two staircases of evaluations, one tran each, and
+   counted its evaluations with ``repeat $count``. ngspice substitutes a
+   shell variable once, where the loop is parsed, so the fine pass also
+   looked for 13 falling clock edges in a run that held 11, and the last two
+   measures failed (caught as errors by ``iqsar.blocks``). The loops inside
+   now count with vectors. Vectors made by ``let`` belong to the plot that
+   is current, and every tran makes a new one, so what one pass hands to the
+   next is kept in shell variables.
+
+Fine staircase disagreed with the coarse one on the schematic
+   On the schematic the coarse staircase turned between 0 and +0.5 mV, and
+   the fine one, which began at the coarse 0 V input, decided high there and
+   never turned, so the deck stopped with no figure (``signoff sim CONFIG
+   characterise --corner tt --schematic``, with the scratch configuration
+   that the README names for the comparator's figures). The schematic's offset
+   is 0 V, and an input within the simulator's error of the offset can
+   decide either way on a second run. The fine staircase now starts one
+   fine step below the coarse step and ends one above it, 13 evaluations,
+   and gives +25 uV on the schematic at tt, which is 0 within its 50 uV
+   step.
+
+Biased comparator off in the noise operating point
+   The noise deck's second comparator first shared the ramped supply, which
+   is 0 V in an operating point, so its pair was off and the check gave a gm
+   of 4 pA/V. It now has its own steady supply.
+
+Hold inductors stopped the transient
+   The inductors that hold xp, xn, lp and ln for .noise are 1 GH so that they
+   are open over the whole sweep. Carrying the pair's current they stopped
+   the integration-time transient at its first step ("timestep too small" at
+   1 ps, on xnoise.xp). Through the transient that comparator is now held in
+   reset on 1 nH, and ``alterparam`` gives it the high clock and the 1 GH
+   before the noise run.
+
+Integration time read in the supply ramp
+   The common mode of lp and ln passes 0.1 V while the supplies ramp, so the
+   first integration time was 90 ns. The measure now starts at the clock
+   edge.
+
+Noise sweep short of the bandwidth
+   A ``dec 20`` sweep from 10 kHz to 133 MHz stopped at 125.9 MHz, the last
+   point of its grid below the end. The sweep now spans exactly seven decades
+   below the bandwidth, which puts its last point on it, and the deck prints
+   that point (``comparator_noise_top_hz``). ``temper`` cannot be read in a
+   ``.param``, so the temperature of the thermal check comes from a B source.
+
 Comparator layout
 -----------------
 

@@ -60,6 +60,24 @@ Every bench that holds the comparator puts breakpoints through each evaluation (
 
 A whole-converter run takes 8 to 10 CPU minutes at each corner with the extracted blocks, against a budget of 12, and the power bench about 35 CPU minutes in the same CI run, against a budget of 35. These are measurements on this machine, one ngspice thread each, while other runs shared it, not timed tests.
 
+### Comparator parameters for the model
+
+The model takes the comparator's offset and noise from two block decks, `benches/model/comparator_offset.sp` and `benches/model/comparator_noise.sp`. `iqsar.comparator.characterise(header, netlist, folder)` runs both on the sign-off header and netlist of a corner and returns the figures, after checking that each is printed once, finite and in range. `python3 -m iqsar.comparator` does the same as a command bench under signoff (cells sampler, cdac, cdac_driver, comparator and sg13g2_buf_1). The figures below come from `signoff sim CONFIG characterise --corner X`, where CONFIG was a scratch configuration with the library of `signoff/millivolt_iq_sar.toml` and that one command bench. The comparator is extracted from its layout and the CDAC is schematic. The CPU times are hand runs of the decks that those runs wrote, one ngspice thread each, while other runs shared the machine.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Input-referred offset, 50 uV step | -75 uV | -25 uV | -75 uV |
+| Input-referred noise, estimate from .noise | 0.217 mV | 0.193 mV | 0.254 mV |
+| Integration time | 3.76 ns | 9.22 ns | 2.21 ns |
+| Thermal check, 2 (4 k T / gm) over the same bandwidth | 0.156 mV | 0.135 mV | 0.189 mV |
+| Transconductance of one half of the pair | 181 uS | 90 uS | 241 uS |
+| Undecided evaluations | 0 | 0 | 0 |
+| CPU time, offset deck and noise deck | 22.0 and 2.5 s | 22.5 and 2.7 s | 21.0 and 2.3 s |
+
+The offset deck holds the CDAC in its sample state with the bottom plates tied to vref and vss, without the sampler. A transmission gate sets the plates while the clock is low and lets them float from 100 ns before each rising edge, so every decision takes the comparator's own kickback. The clock runs at 640 kHz through a sg13g2_buf_1, and each output drives one. A coarse staircase of evaluations across +-3 mV and a fine one at 50 uV find the input at which comp_p turns high, and the offset is the plate difference there, positive when comp_p needs inp above inn. The deck stops with an error, and prints no offset, unless each staircase turns exactly once from low to high. A hand run of the tt deck with 1 mV in series with inp gave -1.076 mV, and one with 5 mV stopped with no figure. On the schematic the offset is +25 uV at tt, which is 0 within the step.
+
+The noise deck takes the integration time from one evaluation at 1 mV, from the rising clock at the comparator until the common mode of lp and ln reaches 0.1 V, where regeneration begins. A second comparator with its clock held high and xp, xn, lp and ln held at their mid-integration levels through 1 GH inductors gives the input-referred density at xp and xn, which is integrated up to 1/(2 t_int). The estimate is compared with 2 (4 k T / gm) of the pair over the same bandwidth, with gm taken from the pair's currents over a 1 mV input step. It lies 1.35 to 1.43 times above at every corner. At tt the density above 1 MHz is 14.8 nV/sqrt(Hz), against 13.6 nV/sqrt(Hz) for gamma = 1, and flicker noise makes up the rest. `characterise` fails when this ratio leaves 0.7 to 3. On the schematic the estimate is 0.234 mV at tt, with a 3.07 ns integration time.
+
 ### Layouts
 
 The comparator and the sampler are drawn by short KLayout scripts (`scripts/layout_comparator.py`, `scripts/layout_sampler.py`) from the kit's PCells, and each is signed off as its own block by `signoff run signoff/comparator.toml` and `signoff run signoff/sampler.toml`. `make picture` draws doc/comparator_layout.png and doc/sampler_layout.png.
@@ -88,11 +106,11 @@ The tests (pytest, the netgen check of the sampler, then `signoff run` on every 
 |---|---|
 | `circuits/` | One hand-written subcircuit a block: `sampler`, `cdac`, `cdac_driver`, `comparator`, and `sar_core`, which connects them with the kit buffers that face the logic |
 | `rtl/sar_control.sv` | Conversion control |
-| `benches/` | ngspice decks run by `signoff`, and the d_cosim wrapper of the RTL |
+| `benches/` | ngspice decks run by `signoff`, the d_cosim wrapper of the RTL, and the block decks of the model (`benches/model/`) |
 | `scripts/map_logic.tcl` | Yosys mapping of the RTL to sg13g2 cells for the power bench |
 | `scripts/layout_comparator.py`, `scripts/layout_sampler.py`, `scripts/layout_kit.py`, `scripts/layout_png.py` | KLayout scripts of the two drawn blocks (`make` writes build/gds/), their shared drawing helpers, and their pictures |
 | `scripts/extract_sampler.py` | Magic extraction of the sampler with its isolated wells |
 | `scripts/sweep_table.py`, `crossings/` | Records of `make sweep` and `make crossings`, outside CI |
-| `iqsar/` | I/Q reformatter, spectrum measurements and the benches' post-processing |
+| `iqsar/` | I/Q reformatter, spectrum measurements, the benches' post-processing and the comparator's characterisation for the model |
 | `signoff/` | Sign-off configuration, the locked limits and the list of open items |
 | `doc/` | Design review, design notes, sweeps, crossings and the layout pictures |

@@ -17,6 +17,7 @@ millivolt-iq-sar comparator input noise, an estimate from .noise
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/evaluation_guard.spice
+.options sparse    $ KLU breaks .noise
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 pwl(0 0 0.5u {vdd})
@@ -80,15 +81,18 @@ let xcm = (v(xcomparator.xp) + v(xcomparator.xn))/2
 let latch = abs(v(xcomparator.lp) - v(xcomparator.ln))
 meas tran t_clock when v(comp_clk)=$&vhalf rise=1
 meas tran t_latch when lcm=0.1 rise=1 td=$&t_clock
+let comparator_integration_s = t_latch - t_clock
+let t_middle = t_clock + comparator_integration_s/2
+meas tran x_middle find xcm at=$&t_middle
+meas tran l_middle find lcm at=$&t_middle
+* UNDECIDED
+* lp and ln less than half the supply apart at the end, 100 ns after the edge
 meas tran split_end find latch at=$&tstop
 let comparator_undecided = 0
 if split_end < supply/2
   let comparator_undecided = 1
 end
-let comparator_integration_s = t_latch - t_clock
-let t_middle = t_clock + comparator_integration_s/2
-meas tran x_middle find xcm at=$&t_middle
-meas tran l_middle find lcm at=$&t_middle
+
 let bandwidth = 1/(2*comparator_integration_s)
 let lowest = bandwidth*1e-7
 let highest = bandwidth*1.000001
@@ -118,8 +122,7 @@ set kelvin = "$&kelvin"
 * NOISE
 * The sweep runs over seven decades below the bandwidth, so that it ends on
 * it, and from below the 39 Hz that a record of 1024 conversions resolves,
-* because flicker noise reaches the codes as a slowly moving offset. KLU is
-* not used, because it breaks .noise.
+* because flicker noise reaches the codes as a slowly moving offset.
 noise v(xnoise.xp, xnoise.xn) vnoise dec 20 $lowest $highest
 setplot noise1
 let comparator_noise_top_hz = frequency[length(frequency) - 1]

@@ -68,7 +68,6 @@ set step = 0.5m
 set count = 13
 set pass = 1
 set undecided_total = 0
-set faults_total = 0
 repeat 2
   if $pass = 2
     alterparam vd_first = $first
@@ -85,7 +84,7 @@ repeat 2
   let step = $step
   let count = $count
   let undecided = $undecided_total
-  let faults = $faults_total
+  let faults = 0
   let latch = abs(v(xcomparator.lp) - v(xcomparator.ln))
   let decision = v(comp_p) - v(comp_n)
   let plates = v(topp) - v(topn)
@@ -134,6 +133,10 @@ repeat 2
     let faults = faults + 1
   end
   echo "pass $pass: $&flips flips between $&low and $&high V, $&faults faults"
+  if faults > 0
+    echo "comparator_offset: error, the decisions do not turn once from low to high"
+    quit 1
+  end
 
   let step = step/10
   let next_first = next_first - step
@@ -143,15 +146,10 @@ repeat 2
   set count = 13
   set pass = "$&pass"
   set undecided_total = "$&undecided"
-  set faults_total = "$&faults"
 end
 
 * The offset is the middle of the plate differences of the last low and the
 * first high decision of the fine staircase.
-if faults > 0
-  echo "comparator_offset: error, the decisions do not turn once from low to high"
-  quit 1
-end
 let comparator_offset_v = (low + high)/2
 let comparator_offset_step_v = high - low
 let comparator_undecided = undecided

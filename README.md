@@ -72,7 +72,7 @@ The model takes the comparator's offset and noise from two block decks, `benches
 | Thermal check, 2 (4 k T / gm) over the same bandwidth | 0.156 mV | 0.135 mV | 0.189 mV |
 | Transconductance of one half of the pair | 181 uS | 90 uS | 241 uS |
 | Undecided evaluations | 0 | 0 | 0 |
-| CPU time, offset deck and noise deck | 22.0 and 2.5 s | 22.5 and 2.7 s | 21.0 and 2.3 s |
+| CPU time, offset deck and noise deck | 21.1 and 3.3 s | 20.0 and 2.5 s | 16.2 and 3.0 s |
 
 The offset deck holds the CDAC in its sample state with the bottom plates tied to vref and vss, without the sampler. A transmission gate sets the plates while the clock is low and lets them float from 100 ns before each rising edge, so every decision takes the comparator's own kickback. The clock runs at 640 kHz through a sg13g2_buf_1, and each output drives one. A coarse staircase of evaluations across +-3 mV and a fine one at 50 uV find the input at which comp_p turns high, and the offset is the plate difference there, positive when comp_p needs inp above inn. The deck stops with an error, and prints no offset, unless each staircase turns exactly once from low to high. A hand run of the tt deck with 1 mV in series with inp gave -1.076 mV, and one with 5 mV stopped with no figure. On the schematic the offset is +25 uV at tt, which is 0 within the step.
 

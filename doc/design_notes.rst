@@ -350,6 +350,25 @@ Cell pins out of order in the mapped netlist
    unknown modules and every output as undriven. The Liberty is now read
    first.
 
+Logic bench
+-----------
+
+A wait on a queue that never woke
+   The first run of ``benches/logic/sar_control_tb.sv`` ended on its
+   watchdog after every conversion had been checked. It waited for the count
+   of sampling edges to reach the stimulus length with the queue of expected
+   codes empty, and Icarus does not wake a ``wait`` when a queue's size
+   changes, so the moment when both held was missed. The bench now waits for
+   the count of matched valid pulses, a plain variable.
+
+Zero gap hidden by the event order
+   With the hold register planted on the rising edge, sample fell on the
+   same edge on which comp_clk first rose. The comparator model ran before
+   the sampling-edge block in that time step, so it counted the evaluation
+   against the previous conversion and the gap check never ran, although
+   other checks failed. The model now waits 1 ps after each rising comp_clk
+   edge, and the same fault reads as a zero gap.
+
 Sampler layout
 --------------
 

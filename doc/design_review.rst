@@ -23,7 +23,7 @@ release, or the release that brings it.
      - bp = (not D) vref and bn = D vref, topp to the comparator's inp, a high
        comp_p keeps the bit, so D = 512 + vd/LSB.
      - ``benches/adc.sp`` (a complemented code turns the phase by 180
-       degrees). The logic bench with vd of both signs comes with the model.
+       degrees), and row logic_bench, whose codes span vd of both signs.
    * - DR2
      - A counter that resets into track leaves the boot capacitors uncharged
        through reset, so conversion 0 reads about 512.
@@ -31,15 +31,17 @@ release, or the release that brings it.
      - Reset is the hold state, the charger works in a static hold, and the
        bench holds reset for about eight clock cycles with the clock running.
      - ``benches/adc.sp`` uses conversion 0 and prints ``boot_v`` at the first
-       sampling edge. The Icarus reset test comes with the logic bench.
+       sampling edge. Row logic_bench checks the hold state in reset and
+       conversion 0, and row logic_reset counts unknown outputs in Icarus.
    * - DR3
      - sample and comp_clk on the same edge let the first decision overlap the
        aperture, with up to 1 LSB of error near a zero crossing.
      - Serious
      - sample falls on the falling clk edge of cycle 4; the first evaluation
        starts 781 ns later.
-     - ``rtl/sar_control.sv`` and ``benches/adc.sp``. The logic bench check
-       of the gap comes with the model.
+     - ``benches/adc.sp``, and row logic_bench, which checks the gap in
+       every conversion. The planted fault hold_on_rising_edge brings the
+       overlap back and is caught there.
    * - DR4
      - The model lacked gain, lag, delay and comparator offset, which gives
        2.3 LSB rms against the transistors at fast.

@@ -68,6 +68,21 @@ The comparator's input pair is split into four two-finger devices in an A B B A 
 
 The sampler's two switch paths are mirrored about the axis on which the shared hold-bias circuit sits, each with its boot capacitor beside it, and the isolated wells are the kit's isolbox. The kit's DRC deck finds no error and the block is 100.8 by 81.4 um. signoff's LVS refuses the isolbox device, so `make sampler-lvs` stands in for it (netgen with the kit's setup on Magic's extraction, 46 devices and 25 nets), and the project's own extraction (`scripts/extract_sampler.py`) is simulated. Its row, the feedthrough of the sampler with its CDAC load, gives -76.5, -77.3 and -75.6 dB at tt, slow and fast on that extraction.
 
+### Logic
+
+The conversion control is simulated in Icarus by `scripts/logic.sh`, which signoff runs as the logic bench, with no corner. Two testbenches in `benches/logic/` are compiled with the RTL in the run folder.
+
+`sar_control_tb.sv` surrounds the RTL with an ideal track-and-hold, CDAC and comparator. The comparator decides on the dac word that the RTL drives and keeps the bit when vd >= (D - 512) LSB, ties included, so the ideal code is 512 + floor(vd/LSB), clipped to 0 and 1023. The inputs cover both edges of every code, mid-scale, both ends, over-range and random values, and 52 conversions in which one evaluation ends with comp_p and comp_n both low or both high, which must not keep its bit. Every conversion is checked for its code, the phase (0, 1, 2, 3 from conversion 0 after reset), one valid pulse of one cycle with code and phase held, the trial word at each evaluation, the sampling edge on a falling clk edge 16 cycles apart, at least half a cycle from the sampling edge to the first rising comp_clk edge (design review DR3), and a DAC in the sample state for the whole track. Reset is asserted twice with the clock running, the second time while comp_clk is high, and the outputs must hold the hold state of design review DR2 throughout.
+
+`reset_test.sv` starts with every register and rst_n unknown, asserts reset after three clock cycles, and counts the output bits that are x or z from the fourth reset cycle to release, at release, and over the 24 cycles after it, with comparator outputs that stay unknown until the first evaluation.
+
+| Figure | Limit | RTL in Icarus |
+|---|---|---|
+| Failed checks of the logic bench, out of 83,377 over 2,379 conversions | 0 | 0 |
+| Output bits unknown in and after reset | 0 | 0 |
+
+Both come from `signoff sim signoff/millivolt_iq_sar.toml logic --corner tt` (about 2 CPU seconds). The planted fault `tests/faults/hold_rising_edge.patch` clocks the hold register on the rising edge, so sample falls together with the first rising comp_clk edge. The logic bench then reports 7,140 failed checks (the gap, the sampling edge and the track length in every conversion), while the reset test still gives 0.
+
 ## Running it
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and the Icarus co-simulation library (`ivlng`), Icarus Verilog, Yosys, KLayout's Python module (in `$PYTHON_EXE` or python3), Magic, Netgen, Python 3.11 with pip, and the sign-off tool `signoff`. `signoff` is the project's sign-off and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
@@ -89,6 +104,7 @@ The tests (pytest, the netgen check of the sampler, then `signoff run` on every 
 | `circuits/` | One hand-written subcircuit a block: `sampler`, `cdac`, `cdac_driver`, `comparator`, and `sar_core`, which connects them with the kit buffers that face the logic |
 | `rtl/sar_control.sv` | Conversion control |
 | `benches/` | ngspice decks run by `signoff`, and the d_cosim wrapper of the RTL |
+| `benches/logic/`, `scripts/logic.sh` | Icarus testbench and reset test of the RTL, and the command that runs both |
 | `scripts/map_logic.tcl` | Yosys mapping of the RTL to sg13g2 cells for the power bench |
 | `scripts/layout_comparator.py`, `scripts/layout_sampler.py`, `scripts/layout_kit.py`, `scripts/layout_png.py` | KLayout scripts of the two drawn blocks (`make` writes build/gds/), their shared drawing helpers, and their pictures |
 | `scripts/extract_sampler.py` | Magic extraction of the sampler with its isolated wells |

@@ -176,7 +176,8 @@ def _logic(level, name, instant):
     return int(level > THRESHOLD)
 
 
-def adc_figures(folder):
+def adc_record(folder):
+    """Scalars, codes and phases of the first adc_conversions conversions of an adc run."""
     folder = Path(folder)
     scalars = read_scalars(folder / LOG, [
         "adc_t_first", "adc_f_exc", "adc_i_exc", "adc_phi_exc",
@@ -208,6 +209,12 @@ def adc_figures(folder):
         codes.append(sum(_logic(level[name], name, middle) << (reformat.BITS - 1 - position)
                          for position, name in enumerate(bits)))
 
+    return scalars, codes, phases
+
+
+def adc_figures(folder):
+    scalars, codes, phases = adc_record(folder)
+    frequency, t_first = scalars["adc_f_exc"], scalars["adc_t_first"]
     voltage = reformat.phasor(codes, phases, scalars["adc_vref"])
     measured = reformat.impedance(voltage, scalars["adc_i_exc"], scalars["adc_phi_exc"], t_first, frequency)
     tissue = reformat.tissue_impedance(scalars["adc_re"], scalars["adc_ri"], scalars["adc_cm"], frequency)

@@ -67,6 +67,10 @@ def run_deck(deck, name, header, netlist, folder, replace=None, timeout=900):
         text = deck.read_text()
     except FileNotFoundError:
         raise SimulationError(f"block deck {deck} is missing") from None
+    # A sign-off deck bench names neither include; signoff adds them, and so does this
+    if "$SIGNOFF_HEADER" not in text:
+        title, _, rest = text.partition("\n")
+        text = f"{title}\n.include $SIGNOFF_HEADER\n.include $SIGNOFF_NETLIST\n{rest}"
     text = (text.replace("$SIGNOFF_HEADER", str(header))
                 .replace("$SIGNOFF_NETLIST", str(netlist))
                 .replace("$ROOT", str(ROOT)))

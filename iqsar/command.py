@@ -1,0 +1,166 @@
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from iqsar import bench, characterise, comparator, model, reformat
+from iqsar.bench import BenchError
+from iqsar.blocks import ROOT, SimulationError, environment, run_deck
+
+ADC_DECK = ROOT / "benches" / "adc.sp"
+ADC_TIMEOUT = 3600
+CONVERSION_HOLD = 10.5 * model.CLOCK_PERIOD     # sampling edge to the DAC's return in cycle 15
+NOISE_SEED = 1
+
+
+def _corner():
+    """Reference and temperature of the corner that signoff runs."""
+    values = {}
+    for name in ("SIGNOFF_VREF", "SIGNOFF_TEMP"):
+        text = os.environ.get(name, "")
+        try:
+            values[name] = float(text)
+        except ValueError:
+            raise SimulationError(f"{name} = {text!r} is not a number") from None
+    return values["SIGNOFF_VREF"], values["SIGNOFF_TEMP"]
+
+
+def _blocks(places, vref, temperature):
+    """Every block run of the model at this corner, and the converter they give."""
+    header, netlist, folder = places["header"], places["netlist"], places["folder"]
+    capacitances = characterise.cdac(header, netlist, folder)
+    sampler_run = characterise.sampler(header, netlist, folder)
+    comparator_run = comparator.characterise(header, netlist, folder)
+    jitter = characterise.jitter(header, netlist, folder)
+    feedthrough = characterise.feedthrough(header, netlist, folder)
+    converter = characterise.converter(capacitances, sampler_run, comparator_run, jitter, feedthrough,
+                                       vref, temperature)
+    return capacitances, sampler_run, comparator_run, converter
+
+
+# MODEL
+
+def model_figures(places):
+    vref, temperature = _corner()
+    capacitances, sampler_run, comparator_run, converter = _blocks(places, vref, temperature)
+
+    # One fixed-seed draw of the corner's capacitor mismatch
+    header = characterise.mismatch_header(places["header"], places["folder"])
+    drawn = characterise.cdac(header, places["netlist"], places["folder"], name="cdac_mismatch")
+    noisy = characterise.with_capacitances(converter, capacitances, drawn)
+
+    lsb = reformat.lsb(vref)
+    sampler = converter.sampler
+    sndr = model.sndr(noisy, np.random.default_rng(NOISE_SEED))
+    return {
+        "sndr_db": sndr,
+        "enob_bits": (sndr - 1.76) / 6.02,
+        "sndr_deterministic_db": model.sndr(converter),
+        "sndr_nominal_cdac_db": model.sndr(converter, np.random.default_rng(NOISE_SEED)),
+        "quantization_mv": 1e3 * lsb / math.sqrt(12),
+        "comparator_noise_mv": 1e3 * converter.comparator.noise,
+        "comparator_offset_mv": 1e3 * converter.comparator.offset,
+        "ktc_noise_mv": 1e3 * converter.cdac.ktc_rms(converter.temperature),
+        "jitter_fs": 1e15 * sampler.jitter,
+        "plate_p_pf": 1e12 * converter.cdac.plate_p,
+        "plate_n_pf": 1e12 * converter.cdac.plate_n,
+        "input_capacitance_pf": 1e12 * sampler.input_capacitance,
+        "track_time_constant_ns": 1e9 * sampler_run.time_constant,
+        "ron_ohm": sampler_run.time_constant * 2 / (converter.cdac.plate_p + converter.cdac.plate_n),
+        "effective_delay_ns": 1e9 * sampler.effective_delay,
+        "feedthrough_db": 20 * math.log10(sampler.feedthrough),
+        "pedestal_max_mv": 1e3 * float(np.max(np.abs(sampler.pedestal))),
+        "droop_max_lsb": float(np.max(np.abs(sampler.droop))) * CONVERSION_HOLD / lsb,
+        "gain_error_pct": 100 * (2 * vref / float(np.sum(converter.cdac.weights(vref))) * (1 - 2**-model.BITS) - 1),
+        "undecided": float(comparator_run.undecided),
+    }
+
+
+# LINEARITY
+
+def linearity_figures(places):
+    vref, _ = _corner()
+    capacitances = characterise.cdac(places["header"], places["netlist"], places["folder"])
+
+    # The sampler's and comparator's share of each plate scales every weight
+    # alike, so it moves neither DNL nor INL and is left out here.
+    cdac = model.Cdac(capacitances.bits_p, capacitances.bits_n, capacitances.total_p, capacitances.total_n)
+    dnl, inl = model.linearity(cdac, vref)
+    return {
+        "dnl_max_lsb": float(np.max(np.abs(dnl))),
+        "inl_max_lsb": float(np.max(np.abs(inl))),
+        "dnl_code": float(np.argmax(np.abs(dnl)) + 1),
+        "missing_codes": float(np.count_nonzero(dnl <= -1)),
+    }
+
+
+# AGREEMENT
+
+def agreement_figures(places):
+    vref, temperature = _corner()
+    header, netlist, folder = places["header"], places["netlist"], places["folder"]
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        transient = pool.submit(run_deck, ADC_DECK, "adc", header, netlist, folder, timeout=ADC_TIMEOUT)
+        _, _, _, converter = _blocks(places, vref, temperature)
+        printed = transient.result()
+
+    scalars, codes, phases = bench.adc_record(Path(folder) / "adc")
+    if "undecided" not in printed:
+        raise BenchError("the whole-converter run printed no count of undecided evaluations")
+    if abs(scalars["adc_vref"] - vref) > 1e-9:
+        raise BenchError(f"the adc deck ran with vref = {scalars['adc_vref']:g} V, the corner gives {vref:g} V")
+
+    tone = model.tissue_tone(scalars["adc_re"], scalars["adc_ri"], scalars["adc_cm"],
+                             scalars["adc_i_exc"], scalars["adc_phi_exc"], series_ohm=100.0,
+                             frequency=scalars["adc_f_exc"])
+    instants = scalars["adc_t_first"] + reformat.T * np.arange(len(codes))
+    predicted = model.convert(converter, tone, instants)
+    difference = predicted - np.asarray(codes)
+
+    figures = {
+        "code_rms_lsb": float(np.sqrt(np.mean(difference.astype(float) ** 2))),
+        "code_max_lsb": float(np.max(np.abs(difference))),
+        "code_mean_lsb": float(np.mean(difference)),
+        "undecided": printed["undecided"],
+    }
+    tissue = reformat.tissue_impedance(scalars["adc_re"], scalars["adc_ri"], scalars["adc_cm"], scalars["adc_f_exc"])
+    for source, record in (("model", predicted), ("transistor", codes)):
+        voltage = reformat.phasor(record, phases, vref)
+        measured = reformat.impedance(voltage, scalars["adc_i_exc"], scalars["adc_phi_exc"],
+                                      scalars["adc_t_first"], scalars["adc_f_exc"])
+        magnitude, phase = reformat.signed_impedance_errors(measured, tissue)
+        figures[f"{source}_magnitude_error_signed_pct"] = magnitude
+        figures[f"{source}_phase_error_signed_deg"] = phase
+    return figures
+
+
+# ENTRY
+
+KINDS = {"model": model_figures, "linearity": linearity_figures, "agreement": agreement_figures}
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if len(arguments) != 1 or arguments[0] not in KINDS:
+        print(f"usage: python3 -m iqsar.command {'|'.join(KINDS)}", file=sys.stderr)
+        return 2
+    kind = arguments[0]
+    try:
+        figures = KINDS[kind](environment())
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise BenchError(f"{name} came out as {value}")
+    except (ValueError, OSError, SimulationError) as error:
+        print(f"iqsar.command {kind}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

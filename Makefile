@@ -12,7 +12,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SWEEP  := $(BUILD)/sweep
 JOBS   ?= 4
 
-.PHONY: all test pytest signoff sweep crossings sampler-lvs picture clean
+.PHONY: all test pytest signoff sweep crossings sampler-lvs picture flow flow-picture clean
 
 all: $(COSIM) $(MAPPED) $(LAYOUTS)
 
@@ -51,6 +51,13 @@ picture: $(BUILD)/gds/comparator.gds $(BUILD)/gds/sampler.gds
 	    $(PYTHON_EXE) scripts/layout_png.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) LAYOUT=$(BUILD)/gds/sampler.gds OUTPUT=doc/sampler_layout.png \
 	    $(PYTHON_EXE) scripts/layout_png.py
+
+# The conversion control through the OpenROAD flow, as signoff runs it
+flow:
+	bash flow/run.sh
+
+flow-picture: flow
+	bash flow/picture.sh
 
 test: all pytest sampler-lvs signoff
 

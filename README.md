@@ -68,13 +68,29 @@ The comparator's input pair is split into four two-finger devices in an A B B A 
 
 The sampler's two switch paths are mirrored about the axis on which the shared hold-bias circuit sits, each with its boot capacitor beside it, and the isolated wells are the kit's isolbox. The kit's DRC deck finds no error and the block is 100.8 by 81.4 um. signoff's LVS refuses the isolbox device, so `make sampler-lvs` stands in for it (netgen with the kit's setup on Magic's extraction, 46 devices and 25 nets), and the project's own extraction (`scripts/extract_sampler.py`) is simulated. Its row, the feedthrough of the sampler with its CDAC load, gives -76.5, -77.3 and -75.6 dB at tt, slow and fast on that extraction.
 
+### Conversion control
+
+`rtl/sar_control.sv` goes through the kit's stock OpenROAD flow on ihp-sg13g2 (`flow/run.sh`, also `make flow`): synthesis with read_slang, floorplan, placement, clock tree and routing, with timing repaired at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries of sg13g2_stdcell. The routed layout is then timed with its extracted parasitics in one OpenROAD session for each library, with 5 % derates, against `flow/constraint.sdc`. The constraints take the comparator's decision as 251 ns after comp_clk rises at the port, leave a quarter period outside the block at every output, and load each output with 10 fF. The platform has one set of extraction rules, so both libraries see the same parasitics.
+
+| Figure | Limit | Slow | Fast |
+|---|---|---|---|
+| Worst setup slack | 0 ns | 9.41 ns | 9.73 ns |
+| Worst hold slack | 0 ns | 0.30 ns | 0.13 ns |
+| Violations after detailed routing | 0 | 0 | |
+
+The figures come from `signoff sim signoff/millivolt_iq_sar.toml flow --corner tt`, on the routed and extracted layout. The setup figure is the 10 ns bound on the asynchronous rst_n. The tightest clocked path, from a dac register to its port, has 388 ns of setup slack at slow. The worst hold path is the reset synchronizer, and the comp_clk gate's enable changes 0.43 ns (slow) and 0.18 ns (fast) after clk has fallen at the gate. The block has 206 cells, 34 of them registers, in a 140 by 140 um die with a 100 um core. A run takes about 3 CPU minutes on two cores. `make flow-picture` copies the flow's picture of the routed layout to doc/sar_control_layout.png.
+
 ## Running it
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and the Icarus co-simulation library (`ivlng`), Icarus Verilog, Yosys, KLayout's Python module (in `$PYTHON_EXE` or python3), Magic, Netgen, Python 3.11 with pip, and the sign-off tool `signoff`. `signoff` is the project's sign-off and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and the Icarus co-simulation library (`ivlng`), Icarus Verilog, Yosys, KLayout's Python module (in `$PYTHON_EXE` or python3), Magic, Netgen, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3.11 with pip, and the sign-off tool `signoff`. `signoff` is the project's sign-off and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 The main job, the whole converter at the typical corner, prints the recovered magnitude and phase:
 
     make && signoff sim signoff/millivolt_iq_sar.toml adc --corner tt --samples 0
+
+The conversion control alone through the OpenROAD flow (needs OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME`; the run goes to build/flow):
+
+    make flow
 
 The tests (pytest, the netgen check of the sampler, then `signoff run` on every configuration in `signoff/`, failing on `SIGNOFF FAIL`):
 
@@ -92,6 +108,7 @@ The tests (pytest, the netgen check of the sampler, then `signoff run` on every 
 | `scripts/map_logic.tcl` | Yosys mapping of the RTL to sg13g2 cells for the power bench |
 | `scripts/layout_comparator.py`, `scripts/layout_sampler.py`, `scripts/layout_kit.py`, `scripts/layout_png.py` | KLayout scripts of the two drawn blocks (`make` writes build/gds/), their shared drawing helpers, and their pictures |
 | `scripts/extract_sampler.py` | Magic extraction of the sampler with its isolated wells |
+| `flow/` | OpenROAD flow of the conversion control: configuration, constraints, run and timing scripts |
 | `scripts/sweep_table.py`, `crossings/` | Records of `make sweep` and `make crossings`, outside CI |
 | `iqsar/` | I/Q reformatter, spectrum measurements and the benches' post-processing |
 | `signoff/` | Sign-off configuration, the locked limits and the list of open items |

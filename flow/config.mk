@@ -13,8 +13,8 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
-# The flow repairs without the 5 % derate of the sign-off timing, so hold is
-# overfixed by 0.1 ns to cover it
+# Hold is repaired 0.1 ns beyond zero, because the flow repairs on estimated
+# wires and the figures come from the extracted layout
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0
 

@@ -15,8 +15,9 @@ def main(route_metrics, final_metrics):
         "die_area_um2": final["finish__design__die__area"],
     }
     for name, value in figures.items():
-        if not isinstance(value, (int, float)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
             sys.exit(f"{name}: the flow's metrics hold {value!r}")
+    for name, value in figures.items():
         print(f"{name} = {value:g}")
 
 

@@ -52,11 +52,17 @@ if {$clock_pin eq "" || $enable_pin eq ""} {
     exit 1
 }
 
+# Reading an arrival before the timing is updated crashes OpenROAD
 report_worst_slack -max > /dev/null
 set enable_late [expr {max([get_property $enable_pin arrival_max_rise], [get_property $enable_pin arrival_max_fall])}]
 set enable_early [expr {min([get_property $enable_pin arrival_min_rise], [get_property $enable_pin arrival_min_fall])}]
 set gate_setup [expr {$period + [get_property $clock_pin arrival_min_rise] - $::clk_jitter - $enable_late}]
 set gate_hold [expr {$enable_early - [get_property $clock_pin arrival_max_fall]}]
+if {!([string is double -strict $gate_setup] && [string is double -strict $gate_hold]
+      && abs($gate_setup) < 2 * $period && abs($gate_hold) < 2 * $period)} {
+    puts stderr "the comp_clk gate check found no arrivals at [get_full_name $gate]"
+    exit 1
+}
 set gate_report [open $report a]
 puts $gate_report "comp_clk gate [get_full_name $gate]: enable [get_full_name $enable_pin]"
 puts $gate_report [format "  setup slack %.3f ns, hold slack %.3f ns" $gate_setup $gate_hold]

@@ -354,20 +354,21 @@ Logic flow
 ----------
 
 No gating check on comp_clk
-   comp_clk is clk through an AND gate enabled by ``evaluate``, which
-   changes after the falling edge. If ``evaluate`` rose before clk had
-   fallen at the gate, the comparator would see a runt clock pulse at the
-   end of cycle 4. OpenSTA inferred no clock gating check on that gate,
-   with or without ``set_clock_gating_check`` and
-   ``sta_gated_clock_checks_enabled``, ideal or propagated, because the gate
-   drives only a port and no register clock. A ``set_data_check`` between
-   the gate's pins was timed against the wrong clock edges (-782 ns of setup
-   slack). ``flow/timing.tcl`` now finds the gate behind the port buffers and
-   times its enable from the arrivals itself: ``evaluate`` must settle
-   before clk rises at the gate and must change only after clk has fallen
-   there. Both slacks enter the reported setup and hold figures. On the
-   first routed layout the hold margin was 0.43 ns at slow and 0.18 ns at
-   fast (``make flow``).
+   comp_clk is clk through an AND gate enabled by ``evaluate``, which changes
+   after the falling edge. If ``evaluate`` rose before clk had fallen at the
+   gate, the comparator would see a runt clock pulse at the end of cycle 4.
+   OpenSTA inferred no clock gating check on that gate with
+   ``sta_gated_clock_checks_enabled`` set, on ideal or on propagated clocks,
+   nor with ``set_clock_gating_check`` on the gate. The cause was not found.
+   The gate drives only a port and no register clock. A ``set_data_check``
+   between the gate's pins was timed against the wrong clock edges (-782 ns
+   of setup slack). ``flow/timing.tcl`` now finds the gate behind the port
+   buffers and times its enable from the arrivals itself: ``evaluate`` must
+   settle before clk rises at the gate and must change only after clk has
+   fallen there. Both slacks enter the reported setup and hold figures. On
+   the first routed layout the hold margin was 0.43 ns at slow and 0.18 ns at
+   fast (``make flow``). ``tests/test_flow_timing.py`` runs the check on a
+   small netlist, where an enable taken from the rising edge fails it.
 
 Sampler layout
 --------------

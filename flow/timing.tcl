@@ -19,8 +19,8 @@ check_setup -verbose >> $report
 report_parasitic_annotation -report_unannotated >> $report
 
 # COMPARATOR CLOCK GATE
-# OpenSTA infers no gating check on a gate that drives only a port, so the
-# gate is found behind the comp_clk port buffers and its enable is timed here.
+# OpenSTA infers no gating check on this gate, so the gate is found behind
+# the comp_clk port buffers and its enable is timed here.
 # evaluate must settle before clk rises at the gate and change only after clk
 # has fallen there.
 proc driver_pin {net} {

@@ -61,8 +61,8 @@ class Cdac:
         object.__setattr__(self, "bits_n", _series(self.bits_n, "bits_n", BITS, positive=True))
         for name in ("plate_p", "plate_n"):
             _positive(getattr(self, name), name)
-        if self.plate_p <= sum(self.bits_p) or self.plate_n <= sum(self.bits_n):
-            raise ModelError("a plate's capacitance is not larger than the sum of its bits")
+        if self.plate_p < sum(self.bits_p) or self.plate_n < sum(self.bits_n):
+            raise ModelError("a plate's capacitance is smaller than the sum of its bits")
 
     def weights(self, vref):
         """Differential step of the plates for each bit, LSB first, in volts.

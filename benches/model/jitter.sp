@@ -3,11 +3,12 @@ Aperture jitter of the sampling edge, an estimate from .noise
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
-* The kit buffer that faces the logic drives the sampler, as in sar_core. The
-* switches hold DC inputs at mid-scale and the CDAC is left out, because only
-* the edge path from the buffer to the pull-down of both gates matters here.
+* The kit buffer that faces the logic drives the sampler, as in sar_core, and
+* the logic's edge reaches it in 100 ps. The switches hold DC inputs at
+* mid-scale and the CDAC is left out, because only the edge path from the
+* buffer to the pull-down of both gates matters here.
 vdd vdd 0 {vdd}
-vin sample_in 0 dc 0 ac 1 pulse(0 {vdd} 100n 100p 100p 200n 1u)
+vin sample_in 0 dc 0 ac 1
 xbuffer sample sample_in vdd 0 sg13g2_buf_1
 xwire sample 0 cparasitic c=10f
 vinp vinp 0 0.5
@@ -18,31 +19,22 @@ xsampler vinp vinn topp topn sample vdd 0 sampler
 .csparam vhalf={vdd/2} vsupply={vdd}
 
 .control
-save v(sample) v(xsampler.sampleb) v(sample_in)
-
-* EDGE RATE
-* The hold edge: sample falls, and the inverter output sampleb rises and
-* pulls the gates down.
-tran 10p 320n 0 20p
-let rate = deriv(v(xsampler.sampleb))
-meas tran jitter_slew find rate when v(xsampler.sampleb)=$&vhalf rise=1
-let rate = deriv(v(sample))
-meas tran jitter_sample_slew find rate when v(sample)=$&vhalf fall=1
 let jitter_input_slew = vsupply/100p
-print jitter_slew jitter_sample_slew jitter_input_slew
+print jitter_input_slew
 
 * NOISE AT THE TRIP POINT
-* The input is set where sampleb is at half the supply, so the buffer and
-* the inverter sit in their high-gain regions. The noise of the path,
-* referred to the buffer input and taken from one conversion period (40 kHz)
-* up to the edge's own bandwidth (5 GHz), over the slew rate of that input
-* is the jitter. The high-gain point overstates the slow part, since a real
-* edge passes through it in about 100 ps.
+* The input is set where the buffer's first inverter is at half the supply,
+* in its high-gain region. Its noise, referred to the input and taken from
+* one conversion period (40 kHz) up to the edge's own bandwidth (5 GHz), over
+* the slew rate of that input is the jitter. The later stages see an edge
+* already sharpened by this gain, so their share is left out. The noise at a
+* fixed operating point overstates the slow part, since a real edge passes
+* through it in about 100 ps.
 dc vin 0 $&vsupply 5m
-meas dc jitter_trip find v(sample_in) when v(xsampler.sampleb)=$&vhalf
+meas dc jitter_trip find v(sample_in) when v(xbuffer.net1)=$&vhalf
 alter vin dc = jitter_trip
 save all
-noise v(xsampler.sampleb) vin dec 20 40k 5g
+noise v(xbuffer.net1) vin dec 20 40k 5g
 setplot noise2
 let jitter_noise_v = inoise_total
 print jitter_noise_v

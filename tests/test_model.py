@@ -1,0 +1,155 @@
+import math
+
+import numpy as np
+import pytest
+
+from iqsar import characterise, model, reformat
+from iqsar.bench import BenchError
+from iqsar.blocks import SimulationError, printed, require
+from iqsar.model import ModelError
+
+UNIT = 3.6e-15
+VREF = 1.0
+LSB = reformat.lsb(VREF)
+
+
+def ideal_cdac(msb_units=512, rest=UNIT):
+    bits = [UNIT * 2**bit for bit in range(model.BITS)]
+    bits[-1] = UNIT * msb_units
+    return model.Cdac(bits, bits, sum(bits) + rest, sum(bits) + rest)
+
+
+def ideal_converter(noise=0.0, offset=0.0, cdac=None, jitter=0.0):
+    levels = (-1.0, -0.5, 0.0, 0.5, 1.0)
+    sampler = model.Sampler(4e-12, 0.0, levels, (0.0,) * 5, (0.0,) * 5, 0.0, jitter)
+    return model.Converter(VREF, 300.0, cdac or ideal_cdac(), sampler, model.Comparator(offset, noise))
+
+
+# KNOWN ANSWERS
+
+def test_ktc_of_one_picofarad_each_side():
+    cdac = model.Cdac([1e-13] * 10, [1e-13] * 10, 1e-12 + 1e-30, 1e-12 + 1e-30)
+    expected = math.sqrt(model.BOLTZMANN * 300 * 2 / 1e-12)
+    assert cdac.ktc_rms(300) == pytest.approx(expected, rel=1e-9)
+    assert cdac.ktc_rms(300) == pytest.approx(91.0e-6, rel=2e-3)
+
+
+@pytest.mark.parametrize("steps", [-512, -300, -1, 0, 1, 7, 300, 511])
+def test_codes_follow_the_input_with_its_sign(steps):
+    weights = ideal_cdac().weights(VREF)
+    vd = (steps + 0.5) * LSB
+    code = model.successive_approximation(np.full((1, model.BITS), vd), weights)[0]
+    assert code == model.SAMPLE_STATE + steps
+
+
+def test_weights_halve_with_each_bit():
+    weights = ideal_cdac().weights(VREF)
+    assert weights[-1] == pytest.approx(VREF, rel=1e-12)
+    assert weights[0] == pytest.approx(LSB, rel=1e-12)
+    assert np.allclose(weights[1:] / weights[:-1], 2)
+
+
+def test_offset_moves_the_codes_down():
+    weights = ideal_cdac().weights(VREF)
+    plates = np.full((1, model.BITS), 10.5 * LSB)
+    plain = model.successive_approximation(plates, weights)[0]
+    shifted = model.successive_approximation(plates, weights, offset=3 * LSB)[0]
+    assert plain - shifted == 3
+
+
+def test_ideal_array_is_linear():
+    dnl, inl = model.linearity(ideal_cdac(), VREF)
+    assert np.max(np.abs(dnl)) < 0.05
+    assert np.max(np.abs(inl)) < 0.05
+
+
+def test_msb_one_unit_short_narrows_code_511():
+    dnl, _ = model.linearity(ideal_cdac(msb_units=511), VREF)
+    assert np.argmin(dnl) + 1 == 511
+    assert dnl[510] == pytest.approx(-1.0, abs=0.05)
+
+
+def test_sndr_of_the_quantiser_alone():
+    # 10 bits at -1 dBFS: 6.02 N + 1.76 - 1 dB
+    assert model.sndr(ideal_converter()) == pytest.approx(60.96, abs=0.4)
+
+
+def test_comparator_noise_of_one_quantisation_step_costs_3_db():
+    quiet = model.sndr(ideal_converter())
+    noisy = model.sndr(ideal_converter(noise=LSB / math.sqrt(12)), np.random.default_rng(1))
+    assert quiet - noisy == pytest.approx(3.0, abs=0.6)
+
+
+def test_jitter_limit_of_a_tone():
+    # Jitter alone, far above the quantiser: SNR = -20 log(2 pi f sigma)
+    converter = ideal_converter(jitter=2e-9)
+    frequency = model.SNDR_CYCLES / (model.SNDR_SAMPLES * reformat.T)
+    expected = -20 * math.log10(2 * math.pi * frequency * 2e-9)
+    assert model.sndr(converter, np.random.default_rng(2)) == pytest.approx(expected, abs=1.0)
+
+
+def test_source_lag_of_an_rc():
+    tone = model.Tone(250e3, 1.0 + 0j, 1000.0)
+    node = tone.node_phasor(ideal_converter().sampler)
+    assert math.degrees(math.atan2(node.imag, node.real)) == pytest.approx(
+        -math.degrees(math.atan(2 * math.pi * 250e3 * 1000 * 4e-12)), rel=1e-9)
+
+
+def test_tissue_tone_is_current_times_impedance():
+    tone = model.tissue_tone(560, 820, 1.5e-9, 2e-3, 30.0, 100.0)
+    tissue = reformat.tissue_impedance(560, 820, 1.5e-9)
+    assert abs(tone.phasor) == pytest.approx(abs(tissue) * 2e-3)
+    assert tone.source_impedance == pytest.approx(tissue / 2 + 100)
+
+
+# BAD INPUT
+
+def test_cdac_with_a_bit_missing_fails():
+    with pytest.raises(ModelError, match="9 values, 10 needed"):
+        model.Cdac([UNIT] * 9, [UNIT] * 10, 1e-12, 1e-12)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), -1e-15, 0.0])
+def test_cdac_with_a_bad_capacitance_fails(value):
+    bits = [UNIT] * 10
+    bits[3] = value
+    with pytest.raises(ModelError):
+        model.Cdac(bits, [UNIT] * 10, 1e-12, 1e-12)
+
+
+def test_sampler_levels_out_of_order_fail():
+    with pytest.raises(ModelError, match="rising order"):
+        model.Sampler(4e-12, 0.0, (0.0, -1.0, 0.5, 1.0), (0,) * 4, (0,) * 4, 0.0, 0.0)
+
+
+def test_sampler_with_a_garbled_pedestal_fails():
+    with pytest.raises(ModelError, match="pedestal"):
+        model.Sampler(4e-12, 0.0, (-1.0, 0.0, 0.5, 1.0), (0, float("nan"), 0, 0), (0,) * 4, 0.0, 0.0)
+
+
+def test_missing_block_figure_fails():
+    values = printed("cdac_cp0 = 3.6e-15\ncdac_cp1 = 7.2e-15\n", "log")
+    with pytest.raises(BenchError, match="cdac_cp2"):
+        require(values, ["cdac_cp0", "cdac_cp1", "cdac_cp2"], "cdac deck")
+
+
+def test_garbled_block_figure_is_not_read():
+    values = printed("cdac_cp0 = nan\ncdac_cp1 = 7.2e-15 F\n", "log")
+    assert "cdac_cp0" not in values
+    with pytest.raises(BenchError, match="cdac_cp0"):
+        require(values, ["cdac_cp0", "cdac_cp1"], "cdac deck")
+
+
+def test_mismatch_header_of_a_corner(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/cornerMOSlv.lib mos_ss\n.lib /kit/cornerCAP.lib cap_wcs\n.option seed=1\n")
+    text = characterise.mismatch_header(header, tmp_path).read_text()
+    assert ".lib /kit/cornerCAP.lib cap_wcs_mismatch\n" in text
+    assert "mos_ss\n" in text
+
+
+def test_mismatch_header_without_capacitors_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/cornerMOSlv.lib mos_tt\n")
+    with pytest.raises(SimulationError, match="0 capacitor sections"):
+        characterise.mismatch_header(header, tmp_path)

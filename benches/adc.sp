@@ -2,6 +2,7 @@ millivolt-iq-sar whole converter on a tissue model, 16 conversions after reset
 
 .param re=560 ri=820 cm=1.5n
 .param f_exc=250k i_exc=1.98m phi_exc=-37
+.param r_series=100
 .param vref=1.0
 .param tclk={1/640k}
 .param t_clock_on=2u t_release=14.1u
@@ -27,8 +28,8 @@ ccm tm tn {cm}
 rcmp tp cm 200k
 rcmn tn cm 200k
 vcm cm 0 pwl(0 0 1u {vref/2})
-rsp tp vinp 100
-rsn tn vinn 100
+rsp tp vinp {r_series}
+rsn tn vinn {r_series}
 
 * CLOCK AND RESET
 vclk clksrc 0 pulse(0 {vdd} {t_clock_on} 1n 1n {tclk/2 - 1n} {tclk})
@@ -75,6 +76,7 @@ xcore vinp vinn sample_l cclk_l dac0_l dac1_l dac2_l dac3_l dac4_l dac5_l dac6_l
 .csparam adc_f_exc={f_exc} adc_i_exc={i_exc} adc_phi_exc={phi_exc}
 .param conversions=16
 .csparam adc_re={re} adc_ri={ri} adc_cm={cm} adc_vref={vref} adc_conversions={conversions}
+.csparam adc_series={r_series}
 .csparam vhalf={vdd/2} vedge={0.9*vdd} t_release={t_release} evaluations={10*conversions}
 
 .control
@@ -181,7 +183,7 @@ meas tran e_analog integ p_supplies from=$&t_power_start to=$&t_power_stop
 let analog_uw = 1e6 * e_analog / (t_power_stop - t_power_start)
 print analog_uw
 
-print adc_f_exc adc_i_exc adc_phi_exc adc_re adc_ri adc_cm adc_vref adc_conversions
+print adc_f_exc adc_i_exc adc_phi_exc adc_re adc_ri adc_cm adc_vref adc_conversions adc_series
 
 linearize v(valid) v(phase1) v(phase0) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 set wr_singlescale

@@ -54,17 +54,20 @@ def model_figures(places):
 
     lsb = reformat.lsb(vref)
     sampler = converter.sampler
-    sndr = model.sndr(noisy, np.random.default_rng(NOISE_SEED))
+    codes = model.sndr_codes(noisy, np.random.default_rng(NOISE_SEED))
+    sndr = model.sndr_of_codes(codes)
+    np.savetxt(Path(places["folder"]) / "sndr_codes.txt", codes, fmt="%d",
+               header=f"codes of the model's -1 dBFS tone, {model.SNDR_CYCLES} cycles in {model.SNDR_SAMPLES} conversions")
     return {
         "sndr_db": sndr,
         "enob_bits": (sndr - 1.76) / 6.02,
         "sndr_deterministic_db": model.sndr(converter),
         "sndr_nominal_cdac_db": model.sndr(converter, np.random.default_rng(NOISE_SEED)),
         "quantization_mv": 1e3 * lsb / math.sqrt(12),
-        "comparator_noise_mv": 1e3 * converter.comparator.noise,
+        "comparator_noise_estimate_mv": 1e3 * converter.comparator.noise,
         "comparator_offset_mv": 1e3 * converter.comparator.offset,
         "ktc_noise_mv": 1e3 * converter.cdac.ktc_rms(converter.temperature),
-        "jitter_fs": 1e15 * sampler.jitter,
+        "jitter_estimate_fs": 1e15 * sampler.jitter,
         "plate_p_pf": 1e12 * converter.cdac.plate_p,
         "plate_n_pf": 1e12 * converter.cdac.plate_n,
         "input_capacitance_pf": 1e12 * sampler.input_capacitance,
@@ -89,6 +92,8 @@ def linearity_figures(places):
     # alike, so it moves neither DNL nor INL and is left out here.
     cdac = model.Cdac(capacitances.bits_p, capacitances.bits_n, capacitances.total_p, capacitances.total_n)
     dnl, inl = model.linearity(cdac, vref)
+    table = np.column_stack([np.arange(1, model.CODES - 1), dnl, inl])
+    np.savetxt(Path(places["folder"]) / "linearity.txt", table, fmt=["%d", "%.6f", "%.6f"], header="code dnl_lsb inl_lsb")
     return {
         "dnl_max_lsb": float(np.max(np.abs(dnl))),
         "inl_max_lsb": float(np.max(np.abs(inl))),
@@ -114,12 +119,15 @@ def agreement_figures(places):
     if abs(scalars["adc_vref"] - vref) > 1e-9:
         raise BenchError(f"the adc deck ran with vref = {scalars['adc_vref']:g} V, the corner gives {vref:g} V")
 
+    series = bench.read_scalars(Path(folder) / "adc" / bench.LOG, ["adc_series"])["adc_series"]
     tone = model.tissue_tone(scalars["adc_re"], scalars["adc_ri"], scalars["adc_cm"],
-                             scalars["adc_i_exc"], scalars["adc_phi_exc"], series_ohm=100.0,
+                             scalars["adc_i_exc"], scalars["adc_phi_exc"], series_ohm=series,
                              frequency=scalars["adc_f_exc"])
     instants = scalars["adc_t_first"] + reformat.T * np.arange(len(codes))
     predicted = model.convert(converter, tone, instants)
     difference = predicted - np.asarray(codes)
+    table = np.column_stack([np.arange(len(codes)), phases, codes, predicted])
+    np.savetxt(Path(folder) / "agreement.txt", table, fmt="%d", header="conversion phase transistor model")
 
     figures = {
         "code_rms_lsb": float(np.sqrt(np.mean(difference.astype(float) ** 2))),

@@ -217,12 +217,19 @@ def sndr_tone(converter):
     return Tone(frequency, complex(amplitude), complex(SNDR_SOURCE_OHM))
 
 
+def sndr_codes(converter, rng=None):
+    """Codes of the -1 dBFS tone over 1024 conversions."""
+    instants = reformat.T * np.arange(SNDR_SAMPLES)
+    return convert(converter, sndr_tone(converter), instants, rng)
+
+
+def sndr_of_codes(codes):
+    return spectrum.sndr_db(np.asarray(codes, dtype=float), spectrum.folded_bin(SNDR_CYCLES, SNDR_SAMPLES))
+
+
 def sndr(converter, rng=None):
     """SNDR in dB of the -1 dBFS tone over 1024 conversions."""
-    instants = reformat.T * np.arange(SNDR_SAMPLES)
-    codes = convert(converter, sndr_tone(converter), instants, rng)
-    cycles = spectrum.folded_bin(SNDR_CYCLES, SNDR_SAMPLES)
-    return spectrum.sndr_db(codes.astype(float), cycles)
+    return sndr_of_codes(sndr_codes(converter, rng))
 
 
 def transfer_codes(cdac, vref, resolution=64):

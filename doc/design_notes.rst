@@ -328,6 +328,45 @@ Noise sweep short of the bandwidth
    that point (``comparator_noise_top_hz``). ``temper`` cannot be read in a
    ``.param``, so the temperature of the thermal check comes from a B source.
 
+Model
+-----
+
+Probe current on a node of its own
+   The first sampler deck drew a probe current from ``topp`` at the top
+   level to read the switch's on-resistance from the drop across it, but
+   sar_core does not bring the plates out, so the current flowed into a
+   floating node and the drop came out as microohms. The deck now reads the
+   input capacitance in track from the charge that each input step draws
+   through 100 ohm, and the track time constant from the area between the
+   input and the plate after the step. The on-resistance is that time
+   constant over the plate's capacitance.
+
+Input read during the kick
+   The pedestal was first taken against the input node at the instant
+   sample crossed vdd/2, when the turn-off charge is already kicking the
+   inputs. It is now taken against the bench's ideal source, and only the
+   ramp's effective delay, whose two slopes cancel the kick, still reads the
+   node.
+
+Jitter at the wrong operating point
+   ``deriv`` is not a measure function in ngspice, and the ``deriv()``
+   vector printed ``ft_polyfit ... failed`` at slow, which the deck runner
+   rightly took for an error. The edge rates were dropped, since the jitter
+   uses the slew of the buffer's input. The .noise operating point was first
+   set where the inverter after the buffer sat at half the supply. Through
+   three inverting stages that point is so steep that the rounded input
+   landed the chain near a rail at slow, and the input-referred noise came
+   out as 40 mV. The point is now set on the buffer's first stage, whose gain
+   is about ten.
+
+Linearity run time
+   Two hundred draws took 3.9 CPU minutes, half of it numpy's BLAS threads
+   and the code density of a ramp at 1/64 LSB. The command now holds numpy
+   to one thread, and the model finds each of the 1023 transitions by
+   bisection, which is exact because a SAR without redundancy gives a code
+   that never falls as its input rises. A draw now takes about 1 CPU second,
+   most of it loading Python and the kit's models.
+
 Comparator layout
 -----------------
 

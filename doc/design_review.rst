@@ -48,7 +48,10 @@ release, or the release that brings it.
      - Serious
      - The model takes each deterministic term from block simulations at the
        same corner, with noise and mismatch draws off in the agreement run.
-     - The agreement row, which comes with the model (release 3).
+     - The agreement row at every corner. The model takes the plate
+       capacitances, the input capacitance in track, the effective delay,
+       the pedestal and the droop from ``benches/model/sampler.sp`` and the
+       offset from ``benches/model/comparator_offset.sp``.
    * - DR5
      - A static droop bench with dummies at full Vds predicted 2 to 9 LSB,
        which the model would have inherited.
@@ -56,6 +59,8 @@ release, or the release that brings it.
      - The droop bench runs one real conversion each way. Feedthrough fits a
        sine plus a line. The switch is sized for Ron alone.
      - ``benches/droop.sp`` (stretch row at fast), ``benches/feedthrough.sp``.
+       The model's droop comes from five holds after real conversions'
+       sampling edges in ``benches/model/sampler.sp``.
    * - DR6
      - Without mismatch the offset cancellation was never exercised on
        transistors.
@@ -69,7 +74,8 @@ release, or the release that brings it.
      - The top-plate parasitic came to about 28 fF against a 22 fF budget.
      - Minor
      - Cp is budgeted at 30 fF a side (gain error under 0.8 %).
-     - The iq magnitude rows.
+     - The iq magnitude rows, and the model, which takes each plate's whole
+       capacitance from the MSB's step in hold (``benches/model/sampler.sp``).
    * - DR8
      - The cascode of the bootstrap sees about 1.45 V and the switch gate up
        to 1.9 V for a nanosecond at fast.
@@ -201,8 +207,9 @@ specification and the changed plan alone, by hand calculation.
        edge: feedthrough tracks from 2 to 4 us first, thd samples 128
        times, droop and adc run real conversions. The model must take its
        leakage along a hold entered the same way.
-     - Rows feedthrough, thd and droop. The model's leakage run comes with
-       the model.
+     - Rows feedthrough, thd and droop. ``benches/model/sampler.sp`` enters
+       each of its holds through a real sampling edge, and the model's droop
+       comes from those holds (row sndr).
    * - SR2
      - The plan's droop budget of 5 pA/um does not match its own claim, and
        a hand integration at fast gave 0.17 to 0.30 LSB where the plan said

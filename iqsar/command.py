@@ -1,14 +1,19 @@
-import math
 import os
-import sys
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
-import numpy as np
+# One thread a run, as for ngspice: numpy's BLAS would take every core.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
 
-from iqsar import bench, characterise, comparator, model, reformat
-from iqsar.bench import BenchError
-from iqsar.blocks import ROOT, SimulationError, environment, run_deck
+import math  # noqa: E402
+import sys  # noqa: E402
+from concurrent.futures import ThreadPoolExecutor  # noqa: E402
+from pathlib import Path  # noqa: E402
+
+import numpy as np  # noqa: E402
+
+from iqsar import bench, characterise, comparator, model, reformat  # noqa: E402
+from iqsar.bench import BenchError  # noqa: E402
+from iqsar.blocks import ROOT, SimulationError, environment, run_deck  # noqa: E402
 
 ADC_DECK = ROOT / "benches" / "adc.sp"
 ADC_TIMEOUT = 3600

@@ -232,24 +232,32 @@ def sndr(converter, rng=None):
     return sndr_of_codes(sndr_codes(converter, rng))
 
 
-def transfer_codes(cdac, vref, resolution=64):
-    """Codes of a slow ramp across full scale and two LSB beyond, with every noise term off."""
-    lsb = reformat.lsb(vref)
-    levels = np.arange(-(CODES // 2 + 2) * lsb, (CODES // 2 + 2) * lsb, lsb / resolution)
-    plates = np.repeat(levels[:, None], BITS, axis=1)
-    return levels, successive_approximation(plates, cdac.weights(vref))
+def transitions(cdac, vref, offset=0.0, steps=32):
+    """Input at which the code first reaches each of 1 to 1023, noise off, by bisection.
+
+    A SAR without redundancy gives a code that never falls as its input rises,
+    so each transition is a single point."""
+    span = (CODES // 2 + 2) * reformat.lsb(vref)
+    weights = cdac.weights(vref)
+    targets = np.arange(1, CODES)
+    low = np.full(targets.size, -span)
+    high = np.full(targets.size, span)
+    for _ in range(steps):
+        middle = (low + high) / 2
+        codes = successive_approximation(np.repeat(middle[:, None], BITS, axis=1), weights, offset)
+        reached = codes >= targets
+        high = np.where(reached, middle, high)
+        low = np.where(reached, low, middle)
+    return (low + high) / 2
 
 
-def linearity(cdac, vref, resolution=64):
-    """(DNL, INL) in LSB of codes 1 to 1022 from the code density of a fine ramp.
+def linearity(cdac, vref):
+    """(DNL, INL) in LSB of codes 1 to 1022, from the transitions, end points fitted.
 
-    INL is read at the upper edge of each code, with the end points fitted."""
-    _, codes = transfer_codes(cdac, vref, resolution)
-    counts = np.bincount(codes, minlength=CODES).astype(float)
-    if np.any(counts[[0, CODES - 1]] == 0):
-        raise ModelError("the ramp does not reach both end codes")
-    inner = counts[1:CODES - 1]
-    dnl = inner / inner.mean() - 1
-    inl = np.cumsum(dnl)
-    inl = inl - np.linspace(inl[0], inl[-1], inl.size)
+    INL is read at the lower transition of each code."""
+    edges = transitions(cdac, vref)
+    widths = np.diff(edges)
+    step = (edges[-1] - edges[0]) / widths.size
+    dnl = widths / step - 1
+    inl = (edges[:-1] - edges[0]) / step - np.arange(widths.size)
     return dnl, inl

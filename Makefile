@@ -12,7 +12,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SWEEP  := $(BUILD)/sweep
 JOBS   ?= 4
 
-.PHONY: all test pytest signoff sweep crossings sampler-lvs picture flow flow-picture clean
+.PHONY: all test pytest signoff sweep crossings overrange datasheet sampler-lvs picture flow flow-picture clean
 
 all: $(COSIM) $(MAPPED) $(LAYOUTS)
 
@@ -90,6 +90,25 @@ sweep: all
 	done < benches/sweep_tissues.txt; wait
 	$(PYTHON) scripts/sweep_table.py $(SWEEP) benches/sweep_tissues.txt \
 	    $$(git rev-parse --short HEAD 2>/dev/null) > doc/sweeps.rst
+
+# Tissue inputs of +3 and +6 dBFS at fast, outside CI (doc/overrange.rst)
+OVERRANGE := $(BUILD)/overrange
+overrange: all
+	rm -rf $(OVERRANGE) && mkdir -p $(OVERRANGE)
+	for level in 3 6; do \
+	    current=$$($(PYTHON) -c "print(1.98e-3 * 10 ** (($$level + 3) / 20))"); \
+	    sed "s/i_exc=1.98m/i_exc=$$current/" benches/adc.sp > $(OVERRANGE)/adc_plus$$level.sp; \
+	    signoff sim -D adc_deck=$(OVERRANGE)/adc_plus$$level.sp signoff/millivolt_iq_sar.toml agreement \
+	        --corner fast --samples 0 --out $(OVERRANGE)/plus$$level > $(OVERRANGE)/plus$$level.log 2>&1 & \
+	done; wait
+	$(PYTHON) scripts/overrange_table.py $(OVERRANGE) $$(git rev-parse --short HEAD 2>/dev/null) > doc/overrange.rst
+
+# Plots and results table of doc/datasheet.rst from a whole signoff run
+RUN ?= $(error give RUN, the run that made build/signoff/millivolt_iq_sar, in words)
+datasheet:
+	$(PYTHON) scripts/datasheet_plots.py $(BUILD)/signoff/millivolt_iq_sar doc
+	$(PYTHON) scripts/datasheet_table.py $(BUILD)/signoff/millivolt_iq_sar/spec/values.csv "$(RUN)" \
+	    doc/datasheet_results.rst
 
 # Each block's shortest bench at the crossings of the ranges, outside CI
 crossings: all

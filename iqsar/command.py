@@ -109,12 +109,12 @@ def linearity_figures(places):
 
 # AGREEMENT
 
-def agreement_figures(places):
+def agreement_figures(places, deck=ADC_DECK):
     vref, temperature = _corner()
     header, netlist, folder = places["header"], places["netlist"], places["folder"]
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        transient = pool.submit(run_deck, ADC_DECK, "adc", header, netlist, folder, timeout=ADC_TIMEOUT)
+        transient = pool.submit(run_deck, ROOT / deck, "adc", header, netlist, folder, timeout=ADC_TIMEOUT)
         _, _, _, converter = _blocks(places, vref, temperature)
         printed = transient.result()
 
@@ -158,12 +158,12 @@ KINDS = {"model": model_figures, "linearity": linearity_figures, "agreement": ag
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
-    if len(arguments) != 1 or arguments[0] not in KINDS:
-        print(f"usage: python3 -m iqsar.command {'|'.join(KINDS)}", file=sys.stderr)
+    if not arguments or arguments[0] not in KINDS or len(arguments) > (2 if arguments[0] == "agreement" else 1):
+        print(f"usage: python3 -m iqsar.command {'|'.join(KINDS)} (agreement takes an adc deck too)", file=sys.stderr)
         return 2
     kind = arguments[0]
     try:
-        figures = KINDS[kind](environment())
+        figures = KINDS[kind](environment(), *arguments[1:])
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise BenchError(f"{name} came out as {value}")

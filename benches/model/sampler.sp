@@ -11,9 +11,10 @@ Sampler with its CDAC, drivers and comparator load, tracked and held at DC level
 .param slope=1e6
 
 * Conversions 0 to 4 hold the DC levels below, 5 repeats 0 V with the MSB
-* switched in hold, 6 and 7 run through the sampling edge on ramps of either sign at the
-* sampling edge. Every conversion starts with a real track and a real
-* sampling edge, so the hold bias is kicked as in the converter.
+* switched in hold, and 6 and 7 cross 0 V at the sampling edge on ramps of
+* either sign, so that the pedestal is the same on both. Every conversion
+* starts with a real track and a real sampling edge, so the hold bias is
+* kicked as in the converter.
 .param vd0=-1.0 vd1=-0.5 vd2=0 vd3=0.5 vd4=1.0
 
 * SUPPLIES AND REFERENCE
@@ -44,10 +45,11 @@ vinput vd 0 pwl(0 0
 + {t0 + 3*period + 200n} {vd2} {t0 + 3*period + 210n} {vd3}
 + {t0 + 4*period + 200n} {vd3} {t0 + 4*period + 210n} {vd4}
 + {t0 + 5*period + 200n} {vd4} {t0 + 5*period + 210n} 0
-+ {t_edge0 + 6*period - 200n} 0 {t_edge0 + 6*period + 200n} {4*slope*200n}
-+ {t0 + 7*period + 200n} {4*slope*200n} {t0 + 7*period + 210n} 0
-+ {t_edge0 + 7*period - 200n} 0 {t_edge0 + 7*period + 200n} {-4*slope*200n}
-+ {t0 + 8*period + 200n} {-4*slope*200n} {t0 + 8*period + 210n} 0)
++ {t0 + 6*period + 200n} 0 {t0 + 6*period + 210n} {-2*slope*200n}
++ {t_edge0 + 6*period - 200n} {-2*slope*200n} {t_edge0 + 6*period + 200n} {2*slope*200n}
++ {t0 + 7*period + 200n} {2*slope*200n} {t0 + 7*period + 210n} {2*slope*200n}
++ {t_edge0 + 7*period - 200n} {2*slope*200n} {t_edge0 + 7*period + 200n} {-2*slope*200n}
++ {t0 + 8*period + 200n} {-2*slope*200n} {t0 + 8*period + 210n} 0)
 rvd vd 0 1meg
 bsrcp srcp 0 v={vref/2 + v(vd)/2}
 bsrcn srcn 0 v={vref/2 - v(vd)/2}

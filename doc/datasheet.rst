@@ -1,0 +1,200 @@
+millivolt-iq-sar
+================
+
+millivolt-iq-sar is a 10-bit, 40 kS/s differential SAR ADC on sg13_lv devices
+of IHP SG13G2. It samples a 250 kHz bioimpedance carrier directly, with no
+mixer in front. Sampling every 25 us advances the carrier by 6.25 cycles, so
+conversion n holds p, -q, -p, q in turn, and one sampler and one converter
+give both I and Q with the same gain and the same delay. The Python package
+``iqsar`` turns each group of four codes into p and q, removes the offset over
+the sign pairs, and returns the impedance against the excitation current.
+
+The converter has four analog blocks and one logic block:
+
+- a differential bootstrapped NMOS sampling switch, with a pumped negative
+  gate bias in hold and a 480 fF reservoir on each input;
+- a binary cap_cmim CDAC of 2 x (512 ... 1 + 1) units of 3.6 fF, sampled on
+  its top plates, with conventional switching;
+- its bottom-plate inverter drivers on vref;
+- a StrongARM comparator with a PMOS input pair and an SR latch;
+- the conversion control ``rtl/sar_control.sv``.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vinp, vinn
+     - analog in
+     - Differential input around vref/2. Full scale is +-vref differential,
+       so 1 LSB is 1.953 mV at vref = 1.0 V.
+   * - vref
+     - supply
+     - 1.0 V reference of the CDAC drivers, from a source of at most 10 ohm
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - clk
+     - in
+     - 640 kHz, 16 cycles a conversion
+   * - rst_n
+     - in
+     - Active low, asynchronous assert, released on the second rising clk
+       edge. Reset is the hold state, in which the boot capacitors charge.
+   * - code[9:0]
+     - out
+     - Offset binary, D = 512 + vd/LSB
+   * - valid
+     - out
+     - High for one clk cycle when code and phase are loaded
+   * - phase[1:0]
+     - out
+     - Conversion index mod 4, which selects p, -q, -p or q
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply vdd
+     - 1.08 to 1.32 V
+   * - Temperature
+     - 0 to 70 C
+   * - Reference vref
+     - 1.0 V at every corner
+   * - Each input
+     - -0.1 to 1.1 V. Below about -0.13 V the off switch conducts in hold
+       (``make overrange``, doc/overrange.rst).
+   * - Clock
+     - 640 kHz, 1 ns edges, running through reset
+   * - Reset
+     - At least four clk cycles after the supplies settle
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Action
+   * - 0 to the middle of 4
+     - Track. sample is high and the DAC is in the sample state (D = 512).
+   * - Falling clk edge in cycle 4
+     - sample falls. This is the sampling instant and the phase reference.
+   * - 5 to 14
+     - Ten decisions, the first 781 ns after the sampling edge. The
+       comparator evaluates while clk is high and the SAR register takes the
+       result on the falling edge.
+   * - 15
+     - code and phase are loaded and valid is high for the cycle. The DAC
+       returns to the sample state on the falling edge.
+
+The effective sampling instant lies about 1 to 2 ns before the fall of
+sample at the sampler, because the plate lags its input through the switch
+and the drivers (model bench, ``effective_delay_ns``). The tracking lag of a
+source adds to it. For the bench's tissue of 358 ohm at -10.3 deg through 100
+ohm a side, the recovered phase lags the analytic value by 0.16 to 0.25 deg.
+
+Results
+-------
+
+Every row of the specification and the project's own rows, with the figure
+at each corner. Rows run on transistors simulate the sampler and the
+comparator from their extracted layouts, with the CDAC and its drivers as
+schematics. Model rows run the model of ``iqsar/model.py`` with parameters
+from block simulations at the same corner. Each bench runs with
+``signoff sim signoff/millivolt_iq_sar.toml BENCH --corner X``, and
+``signoff run signoff/millivolt_iq_sar.toml`` runs them all. A row marked
+open stands in ``signoff/pending``.
+
+.. include:: datasheet_results.rst
+
+Error and noise model
+---------------------
+
+The model follows the sampler budget of G. Avitabile, A. Cidronali and
+G. Manes, "S-band digital downconverter for radar applications based on a
+GaAs MMIC fast sample-and-hold", section 4 (aperture, feedthrough, droop and
+jitter), and adds kT/C, comparator noise, capacitor mismatch and the
+deterministic terms that the transistors show. Each conversion is modelled
+as follows:
+
+- The source, its series resistance and the input capacitance in track set
+  the input node, and the held difference is that node one effective delay
+  after the sampling edge, plus the pedestal (a cubic in the held value),
+  jitter and kT/C on the two plates.
+- At each decision the plates have drooped at the rate measured in a held
+  conversion at that level and followed the input by the feedthrough ratio.
+  Comparator noise and offset are added, and the bit is kept when topp -
+  topn, less the DAC's move from the sample state, is above the offset.
+- Each bit moves the plate difference by vref (Cp_i/Cp + Cn_i/Cn), with the
+  bit capacitances from ngspice and each plate's whole capacitance from the
+  MSB's step in hold.
+
+The block decks in ``benches/model/`` run through the corner's header and
+the cells' netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Figures
+   * - ``cdac.sp``
+     - Bit capacitances of both arrays at 250 kHz
+   * - ``sampler.sp``
+     - Five held DC levels, each after a real sampling edge (pedestal,
+       droop, input capacitance, track time constant), the MSB's share of
+       each plate, and the effective delay from two ramps that cross 0 V at
+       the sampling edge
+   * - ``jitter.sp``
+     - Aperture jitter, an estimate from .noise of the edge path
+   * - ``comparator_offset.sp``, ``comparator_noise.sp``
+     - Offset with kickback, and input noise, an estimate from .noise
+   * - ``../feedthrough.sp``
+     - Hold-mode feedthrough ratio
+
+Noise figures are estimates from .noise, because ngspice has no periodic
+noise analysis and its devices are silent in transient.
+
+Curves
+------
+
+.. figure:: sndr_spectrum.png
+
+   Output spectrum of the -1 dBFS tone at 250.51 kHz, 1024 conversions, at
+   the corner with the lowest SNDR (model, with noise and one capacitor
+   mismatch draw).
+
+.. figure:: linearity.png
+
+   DNL and INL of every capacitor mismatch draw at tt (model, bit
+   capacitances from ngspice).
+
+.. figure:: iq_points.png
+
+   p and q of each group of four conversions from the agreement bench's
+   transistor run and from the model, against the analytic tissue value.
+
+Layouts
+-------
+
+.. figure:: comparator_layout.png
+
+   Comparator, 26.6 by 44.7 um, with its input pair A B B A between dummies.
+
+.. figure:: sampler_layout.png
+
+   Sampler, 100.8 by 81.4 um, with its two switch paths mirrored about the
+   hold-bias circuit.
+
+.. figure:: sar_control_layout.png
+
+   Conversion control after the OpenROAD flow, 140 by 140 um.

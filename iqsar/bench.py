@@ -246,13 +246,19 @@ def main(arguments=None):
         print(f"iqsar.bench {kind}: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
 
+    return report(f"iqsar.bench {kind}", lambda: POSTS[kind](folder))
+
+
+def report(program, produce):
+    """Print the figures that produce() returns as 'name = value'; any error, or a figure
+    that is not finite, prints nothing but the error and returns 1."""
     try:
-        figures = POSTS[kind](folder)
+        figures = produce()
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise BenchError(f"{name} came out as {value}")
-    except (ValueError, OSError) as error:
-        print(f"iqsar.bench {kind}: {error}", file=sys.stderr)
+    except (ValueError, OSError, RuntimeError) as error:
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():

@@ -3,7 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from iqsar.bench import SCALAR, NUMBER, BenchError
+from iqsar.bench import SCALAR, NUMBER, BenchError, report
 
 ROOT = Path(__file__).resolve().parents[1]
 SPICEINIT = """set num_threads=1
@@ -114,16 +114,13 @@ def main(arguments=None):
     if len(arguments) != 1:
         print("usage: python3 -m iqsar.blocks DECK", file=sys.stderr)
         return 2
-    try:
+    deck = Path(arguments[0])
+
+    def produce():
         places = environment()
-        deck = Path(arguments[0])
-        values = run_deck(deck, deck.stem, places["header"], places["netlist"], places["folder"])
-    except (SimulationError, BenchError) as error:
-        print(f"iqsar.blocks: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return run_deck(deck, deck.stem, places["header"], places["netlist"], places["folder"])
+
+    return report("iqsar.blocks", produce)
 
 
 if __name__ == "__main__":

@@ -162,17 +162,7 @@ def main(arguments=None):
         print(f"usage: python3 -m iqsar.command {'|'.join(KINDS)} (agreement takes an adc deck too)", file=sys.stderr)
         return 2
     kind = arguments[0]
-    try:
-        figures = KINDS[kind](environment(), *arguments[1:])
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise BenchError(f"{name} came out as {value}")
-    except (ValueError, OSError, SimulationError) as error:
-        print(f"iqsar.command {kind}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench.report(f"iqsar.command {kind}", lambda: KINDS[kind](environment(), *arguments[1:]))
 
 
 if __name__ == "__main__":

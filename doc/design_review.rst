@@ -87,8 +87,10 @@ release, or the release that brings it.
        folds back.
      - Minor
      - Each input stays within -0.1 to 1.1 V. Codes saturate up to +2 dBFS.
-     - A recorded over-range run at +3 and +6 dBFS comes with the datasheet
-       (release 3).
+     - ``make overrange`` (doc/overrange.rst), at fast: at +3 dBFS, with
+       inputs down to -0.21 V, every code matches the model's clipped code.
+       At +6 dBFS, down to -0.50 V, the codes in range between the clipped
+       ones are off by up to 58 LSB.
    * - DR10
      - The SR latch leaves the supply ramp undecided and draws about 22 uW
        until its first decision.

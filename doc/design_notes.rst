@@ -348,6 +348,16 @@ Input read during the kick
    ramp's effective delay, whose two slopes cancel the kick, still reads the
    node.
 
+Pedestal in the effective delay
+   The two ramps of the sampler deck first ran from 0 V to +0.8 V and to
+   -0.8 V, so they crossed the sampling edge at +0.4 V and -0.4 V, where the
+   pedestal differs by about 1.2 mV. That difference entered the effective
+   delay as 0.3 ns of extra lag at every corner, and at slow the model's
+   phase lagged the transistors' by 0.15 deg, one LSB on two of the 16 codes
+   (agreement 0.71 LSB rms). Both ramps now cross 0 V at the sampling edge.
+   The model then gives the transistors' 16 codes exactly at tt and at slow,
+   checked offline against the same whole-converter runs.
+
 Jitter at the wrong operating point
    ``deriv`` is not a measure function in ngspice, and the ``deriv()``
    vector printed ``ft_polyfit ... failed`` at slow, which the deck runner

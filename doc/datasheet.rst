@@ -164,6 +164,16 @@ the cells' netlists:
 Noise figures are estimates from .noise, because ngspice has no periodic
 noise analysis and its devices are silent in transient.
 
+Open items
+----------
+
+The sampler's own configuration (``signoff/sampler.toml``) has one open
+item, its LVS. signoff's LVS stops on the kit's isolbox device, so ``make
+sampler-lvs`` stands in: netgen with the kit's setup matches Magic's
+extraction of the sampler's transistors and capacitors, with their
+isolated-well bodies, to the schematic. It does not check the isolboxes
+themselves. Every row of the converter's configuration is met.
+
 Curves
 ------
 

@@ -89,7 +89,7 @@ def table(values_path, run):
         "     - slow",
         "     - fast",
         "     - Source",
-        "     - Bench",
+        "     - Command",
     ]
     for spec in rows():
         bench = spec["figure"].split(".")[0]
@@ -99,7 +99,8 @@ def table(values_path, run):
         else:
             figures = ["not measured", "", ""]
         lines.append(f"   * - {name}")
-        for cell in [limit(spec), *figures, SOURCES.get(bench, bench), f"``{bench}``"]:
+        command = f"``signoff sim signoff/millivolt_iq_sar.toml {bench}``"
+        for cell in [limit(spec), *figures, SOURCES.get(bench, bench), command]:
             lines.append(f"     - {cell}")
     return "\n".join(lines) + "\n"
 

@@ -113,7 +113,8 @@ schematics. Model rows run the model of ``iqsar/model.py`` with parameters
 from block simulations at the same corner. Each bench runs with
 ``signoff sim signoff/millivolt_iq_sar.toml BENCH --corner X``, and
 ``signoff run signoff/millivolt_iq_sar.toml`` runs them all. A row marked
-open stands in ``signoff/pending``.
+open stands in ``signoff/pending``. The logic and flow rows have no corner,
+and their figure stands in the tt column. The droop row is a stretch row.
 
 .. include:: datasheet_results.rst
 
@@ -164,6 +165,87 @@ the cells' netlists:
 Noise figures are estimates from .noise, because ngspice has no periodic
 noise analysis and its devices are silent in transient.
 
+The model bench prints its parameters beside SNDR. These come from the same
+clean-clone run as the results table (``bash .ci/run`` on commit c84d0b3),
+with the sampler and the comparator extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - SNDR with noise and one mismatch draw of the CDAC (dB)
+     - 60.17
+     - 60.40
+     - 59.91
+   * - SNDR with every noise term off and the nominal CDAC (dB)
+     - 60.89
+     - 60.88
+     - 60.66
+   * - Quantization (mV rms)
+     - 0.564
+     - 0.564
+     - 0.564
+   * - Comparator noise, estimate from .noise (mV rms)
+     - 0.217
+     - 0.193
+     - 0.254
+   * - kT/C of both plates (mV rms)
+     - 0.047
+     - 0.043
+     - 0.053
+   * - Aperture jitter, estimate from .noise (fs rms)
+     - 57
+     - 110
+     - 41
+   * - Comparator offset with kickback (mV)
+     - -0.075
+     - -0.025
+     - -0.075
+   * - Plate capacitance, each side (pF)
+     - 3.72
+     - 4.07
+     - 3.37
+   * - Input capacitance in track, each side (pF)
+     - 4.50
+     - 4.87
+     - 4.14
+   * - Track time constant (ns) and on-resistance with the drivers (ohm)
+     - 0.82, 221
+     - 1.45, 357
+     - 0.62, 183
+   * - Effective delay from the input node to the held value (ns)
+     - -1.28
+     - -2.20
+     - -1.08
+   * - Largest pedestal over +-1 V (mV)
+     - 1.03
+     - 0.98
+     - 0.72
+   * - Largest droop over a conversion (LSB)
+     - 0.063
+     - 0.039
+     - 0.194
+   * - Hold-mode feedthrough (dB)
+     - -76.5
+     - -77.3
+     - -75.6
+   * - Gain error of the codes, Cp against CT (%)
+     - 0.49
+     - 0.46
+     - 0.53
+
+In the agreement bench the model gives the 16 codes of the transistors'
+run exactly at tt and at slow, and within one LSB at fast (0.71 LSB rms),
+where it puts the magnitude 0.39 % high against the transistors' 0.29 %.
+The model bench takes about one CPU minute a corner. The linearity bench
+takes about 1.1 CPU seconds a draw, so 200 draws take about 3.7 CPU minutes
+against an aim of 3, most of it in loading Python and the kit's models. The
+agreement bench runs the whole converter beside its block runs and takes
+10.5 to 11.5 minutes a corner.
+
 Open items
 ----------
 
@@ -176,6 +258,10 @@ themselves. Every row of the converter's configuration is met.
 
 Curves
 ------
+
+The plots are drawn by ``scripts/datasheet_plots.py`` (``make datasheet``)
+from the model, linearity and agreement runs of ``bash .ci/run`` on commit
+c84d0b3.
 
 .. figure:: sndr_spectrum.png
 
@@ -191,7 +277,9 @@ Curves
 .. figure:: iq_points.png
 
    p and q of each group of four conversions from the agreement bench's
-   transistor run and from the model, against the analytic tissue value.
+   transistor run and from the model, against the analytic tissue value at
+   the first sampling edge. The carrier is locked to the clock, so the four
+   groups of a run fall on one point, and tt and slow give the same codes.
 
 Layouts
 -------

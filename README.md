@@ -34,31 +34,36 @@ The input is sampled on the falling clk edge of cycle 4, which is also the phase
 
 ## Results
 
-The schematic column comes from the hand-written transistor netlists with the RTL in d_cosim (the power bench runs the Yosys-mapped logic on transistors instead). The extracted column comes from the same benches with the sampler and the comparator simulated from their drawn layouts, extracted with capacitance, and the CDAC and its drivers still schematic. Each figure names its run, and `signoff run` checks every row again in CI. The model does not exist yet.
+Every row of the specification, with its figure at each corner, from `bash .ci/run` on a clean clone of commit c84d0b3 (44.6 minutes on 8 cores; `signoff run signoff/millivolt_iq_sar.toml` gave SIGNOFF PASS). The transistor rows simulate the sampler and the comparator from their extracted layouts, with the CDAC and its drivers as schematics, and the RTL in d_cosim (the power bench runs the Yosys-mapped logic on transistors instead). The model rows run `iqsar/model.py` with parameters from block simulations at the same corner. doc/datasheet.rst has the same table with every own row, the model's parameters and the main curves.
 
-| Figure | Limit | Schematic: tt, slow, fast | Extracted: tt, slow, fast | Bench |
-|---|---|---|---|---|
-| Magnitude error, tissue 358 ohm at -10.3 deg, 16 conversions | 2 % | 0.26, 0.26, 0.26 % (a) | 0.26, 0.26, 0.29 % | adc |
-| Phase error, same run | 1 deg | 0.24, 0.24, 0.23 deg (a) | 0.24, 0.24, 0.16 deg | adc |
-| Magnitude error, mismatch samples 1 to 3 at tt | 2 % | 0.15, 0.12, 0.26 % (a) | 0.29, 0.29, 0.26 % | adc |
-| Phase error, same samples | 1 deg | 0.14, 0.22, 0.24 deg (a) | 0.16, 0.16, 0.24 deg | adc |
-| Evaluations left undecided, every run above | 0 | 0 (a) | 0 | adc |
-| Hold-mode feedthrough, full-scale 250 kHz | -60 dB | -148.3, -166.9, -97.7 dB (b) | -76.5, -77.3, -75.6 dB | feedthrough |
-| THD, full-scale 31/128 MHz held at 1 MS/s, slow | -64 dBc | -94.4 dBc (b) | -87.9 dBc | thd |
-| Droop over one conversion, full-scale DC, fast (stretch) | 0.5 LSB | 0.076 LSB (b) | 0.12 LSB | droop |
-| Total supply and reference power at 40 kS/s, conversions 1 to 4, tt | 10 uW | 1.10 uW (c) | 1.16 uW (d) | power |
+| Figure | Limit | tt | slow | fast | Source | Bench |
+|---|---|---|---|---|---|---|
+| Magnitude error, tissue 358 ohm at -10.3 deg, 16 conversions | 2 % | 0.26 % | 0.26 % | 0.29 % | extracted | adc |
+| Phase error, same run | 1 deg | 0.24 deg | 0.24 deg | 0.16 deg | extracted | adc |
+| Magnitude error, mismatch samples 1 to 3 at tt | 2 % | 0.29, 0.29, 0.26 % | | | extracted | adc |
+| Phase error, same samples | 1 deg | 0.16, 0.16, 0.24 deg | | | extracted | adc |
+| Total supply and reference power at 40 kS/s, conversions 1 to 4 | 10 uW | 1.16 uW | | | extracted, mapped logic | power |
+| Hold-mode feedthrough, full-scale 250 kHz | -60 dB | -76.5 dB | -77.3 dB | -75.6 dB | extracted | feedthrough |
+| THD, full-scale 31/128 MHz held at 1 MS/s | -64 dBc | | -87.9 dBc | | extracted | thd |
+| Droop over one conversion, full-scale DC (stretch) | 0.5 LSB | | | 0.12 LSB | extracted | droop |
+| SNDR, -1 dBFS at 250.51 kHz | at least 54 dB | 60.2 dB | 60.4 dB | 59.9 dB | model | model |
+| DNL, 3 sigma of 200 cap_cmim draws | 0.7 LSB | 0.38 LSB | | | model | linearity |
+| INL, same draws | 1 LSB | 0.25 LSB | | | model | linearity |
+| Model against transistor codes, rms over 16 conversions | 1.5 LSB | 0 | 0 | 0.71 LSB | model and extracted | agreement |
+| Failed checks of the logic bench | 0 | 0 (no corner) | | | RTL in Icarus | logic |
+| Output bits unknown after reset | 0 | 0 (no corner) | | | RTL in Icarus | logic |
+| Setup slack, slow and fast libraries, 5 % derate | 0 ns | | 9.41 ns | 9.73 ns | routed layout | flow |
+| Hold slack, same | 0 ns | | 0.30 ns | 0.13 ns | routed layout | flow |
+| Violations after detailed routing | 0 | 0 (no corner) | | | routed layout | flow |
+| Comparator evaluations left undecided, every transient above | 0 | 0 | 0 | 0 | extracted | adc, droop, power, model, agreement |
 
-- (a) `signoff sim signoff/millivolt_iq_sar.toml adc --corner tt,slow,fast --samples 3`, on the sampler with its negative hold bias, before either block was drawn.
-- (b) `signoff sim signoff/millivolt_iq_sar.toml BENCH --corner X`, same sampler, schematic.
-- (c) A hand run of the deck that `signoff sim signoff/millivolt_iq_sar.toml power --corner tt` writes, with the comparator guarded through 31 ns of each evaluation: 0.11 uW from vdd, 0.20 uW from vref and 0.79 uW for the mapped logic, from its own supply.
-- (d) 0.17 uW from vdd, 0.20 uW from vref and 0.79 uW for the mapped logic, with no undecided evaluation.
-- Extracted: `bash .ci/run` on a clean clone of commit 38f8d52 (47.5 minutes on 8 cores, SIGNOFF PASS for the comparator and SIGNOFF OPEN for the converter and the sampler, with only the rows of `signoff/pending` open).
+Each bench runs alone with `signoff sim signoff/millivolt_iq_sar.toml BENCH --corner X`. The four planted faults of the specification are caught in the same run: the crossed input pair of the comparator and the short gate strap of its layout (`signoff/comparator.toml`), the MSB one unit short in each CDAC array (`tests/faults/short_msb.patch`, caught by the dnl row) and the hold register on the rising clock edge (`tests/faults/hold_rising_edge.patch`, caught by the logic bench), besides the reformatter's swapped streams and flipped sign.
 
 The adc bench also prints the boot capacitor voltage at the first sampling edge (`boot_v`), the largest voltage across any two terminals of a sampler device (`sampler_vmax`, at most 1.65 V), the lowest input within 20 ns after any sampling edge (`vin_min_mv`) and the signed errors, where a lag shows as a negative phase error. In the extracted runs `boot_v` is 0.98, 0.91 and 1.02 V at tt, slow and fast, `sampler_vmax` 1.43, 1.34 and 1.54 V, `vin_min_mv` 127, 133 and 123 mV, and the signed phase error -0.24, -0.24 and -0.16 deg. The analog supply and reference power with the logic in d_cosim (`analog_uw`, conversions 1 and 2) is 0.45, 0.44 and 0.57 uW.
 
 Every bench that holds the comparator puts breakpoints through each evaluation (`benches/evaluation_guard.spice`), because ngspice's gear integration otherwise damps the latch's regeneration and leaves it balanced (doc/design_notes.rst). `make sweep` ran the adc bench over mismatch samples 1 to 10 at tt and at slow and over five other tissues and excitation phases, and every run finished with no undecided evaluation (doc/sweeps.rst; those runs simulated the extracted comparator and the sampler's schematic). `make crossings` ran each block's shortest bench at six crossings of the ranges, where every row was met (doc/crossings.rst).
 
-A whole-converter run takes 8 to 10 CPU minutes at each corner with the extracted blocks, against a budget of 12, and the power bench about 35 CPU minutes in the same CI run, against a budget of 35. These are measurements on this machine, one ngspice thread each, while other runs shared it, not timed tests.
+In the CI run above, a whole-converter run took 9.1 to 10.7 minutes at each corner with the extracted blocks, against a budget of 12, and the power bench 35.8 minutes, against a budget of 35, which sets the length of the run. The model bench took about one minute a corner, the agreement bench 10.5 to 11.5 minutes a corner (its own whole-converter run beside its block runs), and the linearity bench about 1.1 CPU seconds a draw, so 3.7 CPU minutes for its 200 draws against an aim of 3. These are wall-clock times of single-threaded runs, taken from the run folders while other runs shared the machine, not timed tests.
 
 ### Comparator parameters for the model
 
@@ -125,6 +130,11 @@ The conversion control alone through the OpenROAD flow (needs OpenROAD and OpenR
 
     make flow
 
+The datasheet's results table and plots, from a whole `signoff run` (RUN names that run in words), and the over-range records of doc/overrange.rst:
+
+    make datasheet RUN="..."
+    make overrange
+
 The tests (pytest, the netgen check of the sampler, then `signoff run` on every configuration in `signoff/`, failing on `SIGNOFF FAIL`):
 
     bash .ci/run
@@ -143,7 +153,8 @@ The tests (pytest, the netgen check of the sampler, then `signoff run` on every 
 | `scripts/layout_comparator.py`, `scripts/layout_sampler.py`, `scripts/layout_kit.py`, `scripts/layout_png.py` | KLayout scripts of the two drawn blocks (`make` writes build/gds/), their shared drawing helpers, and their pictures |
 | `scripts/extract_sampler.py` | Magic extraction of the sampler with its isolated wells |
 | `flow/` | OpenROAD flow of the conversion control: configuration, constraints, run and timing scripts |
-| `scripts/sweep_table.py`, `crossings/` | Records of `make sweep` and `make crossings`, outside CI |
-| `iqsar/` | I/Q reformatter, spectrum measurements, the benches' post-processing and the comparator's characterisation for the model |
+| `scripts/sweep_table.py`, `scripts/overrange_table.py`, `crossings/` | Records of `make sweep`, `make overrange` and `make crossings`, outside CI |
+| `scripts/datasheet_plots.py`, `scripts/datasheet_table.py` | Generators of the datasheet's plots and results table (`make datasheet`) |
+| `iqsar/` | I/Q reformatter, spectrum measurements, the benches' post-processing, the error and noise model (`model.py`), its block runs (`blocks.py`, `characterise.py`, `comparator.py`) and the model, linearity and agreement commands (`command.py`) |
 | `signoff/` | Sign-off configuration, the locked limits and the list of open items |
-| `doc/` | Design review, design notes, sweeps, crossings and the layout pictures |
+| `doc/` | Datasheet, design review, design notes, sweeps, crossings, over-range records, and the plots and layout pictures |

@@ -77,6 +77,14 @@ Operating conditions
    * - Reset
      - At least four clk cycles after the supplies settle
 
+Inputs beyond full scale saturate at codes 0 and 1023 as long as each input
+stays above about -0.2 V. ``make overrange`` drove the adc bench's tissue at
++3 and +6 dBFS at fast (doc/overrange.rst). At +3 dBFS, with the inputs down
+to -0.21 V, every code matched the model's clipped code. At +6 dBFS, down to
+-0.50 V, the clipped codes were still right, but the codes in range between
+them were off by up to 58 LSB, because the input kept swinging below vss
+while they were held and the off switch conducted.
+
 Timing
 ------
 

@@ -79,7 +79,8 @@ Operating conditions
 
 Inputs beyond full scale saturate at codes 0 and 1023 as long as each input
 stays above about -0.2 V. ``make overrange`` drove the adc bench's tissue at
-+3 and +6 dBFS at fast (doc/overrange.rst). At +3 dBFS, with the inputs down
++3 and +6 dBFS at fast, on transistors with the sampler and comparator
+extracted (doc/overrange.rst). At +3 dBFS, with the inputs down
 to -0.21 V, every code matched the model's clipped code. At +6 dBFS, down to
 -0.50 V, the clipped codes were still right, but the codes in range between
 them were off by up to 58 LSB, because the input kept swinging below vss
@@ -105,11 +106,14 @@ Timing
      - code and phase are loaded and valid is high for the cycle. The DAC
        returns to the sample state on the falling edge.
 
-The effective sampling instant lies about 1 to 2 ns before the fall of
-sample at the sampler, because the plate lags its input through the switch
-and the drivers (model bench, ``effective_delay_ns``). The tracking lag of a
-source adds to it. For the bench's tissue of 358 ohm at -10.3 deg through 100
-ohm a side, the recovered phase lags the analytic value by 0.16 to 0.25 deg.
+The effective sampling instant lies 1.1 to 2.2 ns before the fall of sample
+at the sampler, because the plate lags its input through the switch and the
+drivers (``effective_delay_ns`` of the model bench, from extracted block
+runs). The tracking lag of a source adds to it. For the bench's tissue of
+358 ohm at -10.3 deg through 100 ohm a side, the recovered phase lags the
+analytic value by 0.16 to 0.25 deg (adc bench, transistors with the sampler
+and comparator extracted). Both come from ``bash .ci/run`` on commit
+c84d0b3.
 
 Results
 -------

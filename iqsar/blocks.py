@@ -1,9 +1,6 @@
 import os
 import subprocess
-import sys
 from pathlib import Path
-
-from iqsar.bench import SCALAR, NUMBER, BenchError, report
 
 ROOT = Path(__file__).resolve().parents[1]
 SPICEINIT = """set num_threads=1
@@ -44,24 +41,11 @@ def _kit():
     return Path(root) / "ihp-sg13g2"
 
 
-def printed(text, source):
-    """Every 'name = number' line of an ngspice log, by lower-case name; the last value wins."""
-    values = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        match = SCALAR.match(line)
-        if not match:
-            continue
-        token = (match.group(2).split() or [""])[0]
-        if NUMBER.fullmatch(token):
-            values[match.group(1).lower()] = float(token)
-    return values
-
-
-def run_deck(deck, name, header, netlist, folder, replace=None, timeout=900):
+def run_deck(deck, name, header, netlist, folder, timeout=900):
     """Run a block deck with the sign-off header and netlist in its own folder.
 
     The deck names its includes as $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $ROOT.
-    Returns the printed figures. Any ngspice error or a missing log fails."""
+    Returns the path of its log. Any ngspice error or a missing log fails."""
     deck = Path(deck)
     try:
         text = deck.read_text()
@@ -74,8 +58,6 @@ def run_deck(deck, name, header, netlist, folder, replace=None, timeout=900):
     text = (text.replace("$SIGNOFF_HEADER", str(header))
                 .replace("$SIGNOFF_NETLIST", str(netlist))
                 .replace("$ROOT", str(ROOT)))
-    for key, value in (replace or {}).items():
-        text = text.replace(key, value)
 
     run = Path(folder) / name
     run.mkdir(parents=True, exist_ok=True)
@@ -97,31 +79,4 @@ def run_deck(deck, name, header, netlist, folder, replace=None, timeout=900):
             raise SimulationError(f"{name}: {line.strip()} (see {log})")
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {result.returncode} (see {log})")
-    return printed(output, log)
-
-
-def require(values, names, source):
-    """The named figures of a block run; a missing one fails."""
-    missing = [name for name in names if name.lower() not in values]
-    if missing:
-        raise BenchError(f"{source} printed no value for {', '.join(missing)}")
-    return {name: values[name.lower()] for name in names}
-
-
-def main(arguments=None):
-    """Run one block deck under signoff and print what it printed, for design work."""
-    arguments = sys.argv[1:] if arguments is None else arguments
-    if len(arguments) != 1:
-        print("usage: python3 -m iqsar.blocks DECK", file=sys.stderr)
-        return 2
-    deck = Path(arguments[0])
-
-    def produce():
-        places = environment()
-        return run_deck(deck, deck.stem, places["header"], places["netlist"], places["folder"])
-
-    return report("iqsar.blocks", produce)
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    return log

@@ -4,8 +4,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from iqsar import bench, model
-from iqsar.bench import BenchError
-from iqsar.blocks import ROOT, SimulationError, require, run_deck
+from iqsar.bench import BenchError, read_scalars
+from iqsar.blocks import ROOT, SimulationError, run_deck
 
 DECKS = ROOT / "benches" / "model"
 LEVELS = 5
@@ -23,8 +23,8 @@ class Capacitances:
 
 def cdac(header, netlist, folder, name="cdac"):
     names = [f"cdac_c{side}{bit}" for side in "pn" for bit in range(model.BITS)]
-    values = require(run_deck(DECKS / "cdac.sp", name, header, netlist, folder),
-                     names + ["cdac_totalp", "cdac_totaln"], f"{name} deck")
+    values = read_scalars(run_deck(DECKS / "cdac.sp", name, header, netlist, folder),
+                          names + ["cdac_totalp", "cdac_totaln"])
     for key, value in values.items():
         if not (math.isfinite(value) and 0 < value < 1e-9):
             raise BenchError(f"{name} deck: {key} = {value:g} F is not a capacitance of this array")
@@ -65,7 +65,7 @@ def sampler(header, netlist, folder, name="sampler"):
                  "sampler_cinp", "sampler_cinn", "sampler_taup", "sampler_taun"]
     names = [f"{figure}{level}" for figure in per_level for level in range(LEVELS)]
     names += ["sampler_msb_sharep", "sampler_msb_sharen", "sampler_effective_delay"]
-    values = require(run_deck(DECKS / "sampler.sp", name, header, netlist, folder), names, f"{name} deck")
+    values = read_scalars(run_deck(DECKS / "sampler.sp", name, header, netlist, folder), names)
 
     def series(figure):
         return [values[f"{figure}{level}"] for level in range(LEVELS)]
@@ -91,8 +91,8 @@ def sampler(header, netlist, folder, name="sampler"):
 
 def jitter(header, netlist, folder, name="jitter"):
     """Aperture jitter, s rms: input-referred noise of the edge path over the input's slew rate."""
-    values = require(run_deck(DECKS / "jitter.sp", name, header, netlist, folder),
-                     ["jitter_noise_v", "jitter_input_slew"], f"{name} deck")
+    values = read_scalars(run_deck(DECKS / "jitter.sp", name, header, netlist, folder),
+                          ["jitter_noise_v", "jitter_input_slew"])
     if not (values["jitter_noise_v"] >= 0 and values["jitter_input_slew"] > 0):
         raise BenchError(f"{name} deck: noise {values['jitter_noise_v']:g} V or slew "
                          f"{values['jitter_input_slew']:g} V/s is not usable")

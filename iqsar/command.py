@@ -116,15 +116,14 @@ def agreement_figures(places, deck=ADC_DECK):
     with ThreadPoolExecutor(max_workers=2) as pool:
         transient = pool.submit(run_deck, ROOT / deck, "adc", header, netlist, folder, timeout=ADC_TIMEOUT)
         _, _, _, converter = _blocks(places, vref, temperature)
-        printed = transient.result()
+        log = transient.result()
 
-    scalars, codes, phases = bench.adc_record(Path(folder) / "adc")
-    if "undecided" not in printed:
-        raise BenchError("the whole-converter run printed no count of undecided evaluations")
+    scalars, codes, phases = bench.adc_record(log.parent)
+    undecided = bench.read_scalars(log, ["undecided"])["undecided"]
     if abs(scalars["adc_vref"] - vref) > 1e-9:
         raise BenchError(f"the adc deck ran with vref = {scalars['adc_vref']:g} V, the corner gives {vref:g} V")
 
-    series = bench.read_scalars(Path(folder) / "adc" / bench.LOG, ["adc_series"])["adc_series"]
+    series = bench.read_scalars(log, ["adc_series"])["adc_series"]
     tone = model.tissue_tone(scalars["adc_re"], scalars["adc_ri"], scalars["adc_cm"],
                              scalars["adc_i_exc"], scalars["adc_phi_exc"], series_ohm=series,
                              frequency=scalars["adc_f_exc"])
@@ -138,7 +137,7 @@ def agreement_figures(places, deck=ADC_DECK):
         "code_rms_lsb": float(np.sqrt(np.mean(difference.astype(float) ** 2))),
         "code_max_lsb": float(np.max(np.abs(difference))),
         "code_mean_lsb": float(np.mean(difference)),
-        "undecided": printed["undecided"],
+        "undecided": undecided,
     }
     tissue = reformat.tissue_impedance(scalars["adc_re"], scalars["adc_ri"], scalars["adc_cm"], scalars["adc_f_exc"])
     for source, record in (("model", predicted), ("transistor", codes)):

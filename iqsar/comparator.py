@@ -3,8 +3,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from iqsar.bench import BenchError, read_scalars
-from iqsar.blocks import ROOT, SimulationError, environment, run_deck
+from iqsar.bench import BenchError, read_scalars, report
+from iqsar.blocks import ROOT, environment, run_deck
 
 OFFSET_DECK = ROOT / "benches" / "model" / "comparator_offset.sp"
 NOISE_DECK = ROOT / "benches" / "model" / "comparator_noise.sp"
@@ -78,17 +78,13 @@ def characterise(header, netlist, folder):
 
 def main():
     """Characterise the comparator under signoff and print its figures, for design work."""
-    try:
+    def produce():
         places = environment()
         result = characterise(places["header"], places["netlist"], places["folder"])
-    except (SimulationError, BenchError) as error:
-        print(f"iqsar.comparator: {error}", file=sys.stderr)
-        return 1
-    print(f"comparator_offset_v = {result.offset_v:.6g}")
-    print(f"comparator_noise_v = {result.noise_v:.6g}")
-    print(f"comparator_integration_s = {result.integration_s:.6g}")
-    print(f"comparator_undecided = {result.undecided}")
-    return 0
+        return {"comparator_offset_v": result.offset_v, "comparator_noise_v": result.noise_v,
+                "comparator_integration_s": result.integration_s, "comparator_undecided": result.undecided}
+
+    return report("iqsar.comparator", produce)
 
 
 if __name__ == "__main__":

@@ -27,8 +27,7 @@ SOURCES = {
 
 
 def rows():
-    specs = tomllib.loads(LIMITS.read_text())["spec"] + tomllib.loads(CONFIG.read_text())["spec"]
-    return [spec for spec in specs]
+    return tomllib.loads(LIMITS.read_text())["spec"] + tomllib.loads(CONFIG.read_text())["spec"]
 
 
 def values(path):

@@ -5,7 +5,7 @@ import pytest
 
 from iqsar import characterise, model, reformat
 from iqsar.bench import BenchError
-from iqsar.blocks import SimulationError, printed, require
+from iqsar.blocks import SimulationError
 from iqsar.model import ModelError
 
 UNIT = 3.6e-15
@@ -127,17 +127,41 @@ def test_sampler_with_a_garbled_pedestal_fails():
         model.Sampler(4e-12, 0.0, (-1.0, 0.0, 0.5, 1.0), (0, float("nan"), 0, 0), (0,) * 4, 0.0, 0.0)
 
 
-def test_missing_block_figure_fails():
-    values = printed("cdac_cp0 = 3.6e-15\ncdac_cp1 = 7.2e-15\n", "log")
+def cdac_log(monkeypatch, tmp_path, text):
+    """characterise.cdac on a deck log of the given text, with no ngspice."""
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    monkeypatch.setattr(characterise, "run_deck", lambda *arguments, **keywords: log)
+    return characterise.cdac(None, None, tmp_path)
+
+
+def full_cdac_log(**changes):
+    values = {f"cdac_c{side}{bit}": f"{UNIT * 2**bit:.6e}" for side in "pn" for bit in range(model.BITS)}
+    values.update(cdac_totalp="3.7e-12", cdac_totaln="3.7e-12")
+    values.update(changes)
+    return "".join(f"{name} = {value}\n" for name, value in values.items() if value is not None)
+
+
+def test_cdac_figures_are_read(monkeypatch, tmp_path):
+    run = cdac_log(monkeypatch, tmp_path, full_cdac_log())
+    assert run.bits_p[9] == pytest.approx(UNIT * 512)
+    assert run.total_n == pytest.approx(3.7e-12)
+
+
+def test_missing_block_figure_fails(monkeypatch, tmp_path):
+    with pytest.raises(BenchError, match="cdac_cn3"):
+        cdac_log(monkeypatch, tmp_path, full_cdac_log(cdac_cn3=None))
+
+
+@pytest.mark.parametrize("value", ["nan", "3.6fF", "failed"])
+def test_garbled_block_figure_fails(monkeypatch, tmp_path, value):
     with pytest.raises(BenchError, match="cdac_cp2"):
-        require(values, ["cdac_cp0", "cdac_cp1", "cdac_cp2"], "cdac deck")
+        cdac_log(monkeypatch, tmp_path, full_cdac_log(cdac_cp2=value))
 
 
-def test_garbled_block_figure_is_not_read():
-    values = printed("cdac_cp0 = nan\ncdac_cp1 = 7.2e-15 F\n", "log")
-    assert "cdac_cp0" not in values
-    with pytest.raises(BenchError, match="cdac_cp0"):
-        require(values, ["cdac_cp0", "cdac_cp1"], "cdac deck")
+def test_block_figure_out_of_range_fails(monkeypatch, tmp_path):
+    with pytest.raises(BenchError, match="cdac_cp4"):
+        cdac_log(monkeypatch, tmp_path, full_cdac_log(cdac_cp4="3.6e-3"))
 
 
 def test_mismatch_header_of_a_corner(tmp_path):

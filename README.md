@@ -59,7 +59,7 @@ Every row of the specification, with its figure at each corner, from `bash .ci/r
 
 Each bench runs alone with `signoff sim signoff/millivolt_iq_sar.toml BENCH --corner X`. The four planted faults of the specification are caught in the same run: the crossed input pair of the comparator and the short gate strap of its layout (`signoff/comparator.toml`), the MSB one unit short in each CDAC array (`tests/faults/short_msb.patch`, caught by the dnl row) and the hold register on the rising clock edge (`tests/faults/hold_rising_edge.patch`, caught by the logic bench), besides the reformatter's swapped streams and flipped sign.
 
-The adc bench also prints the boot capacitor voltage at the first sampling edge (`boot_v`), the largest voltage across any two terminals of a sampler device (`sampler_vmax`, at most 1.65 V), the lowest input within 20 ns after any sampling edge (`vin_min_mv`) and the signed errors, where a lag shows as a negative phase error. In the extracted runs `boot_v` is 0.98, 0.91 and 1.02 V at tt, slow and fast, `sampler_vmax` 1.43, 1.34 and 1.54 V, `vin_min_mv` 127, 133 and 123 mV, and the signed phase error -0.24, -0.24 and -0.16 deg. The analog supply and reference power with the logic in d_cosim (`analog_uw`, conversions 1 and 2) is 0.45, 0.44 and 0.57 uW.
+The adc bench also prints the boot capacitor voltage at the first sampling edge (`boot_v`), the largest voltage across any two terminals of a sampler device (`sampler_vmax`, at most 1.65 V), the lowest input within 20 ns after any sampling edge (`vin_min_mv`) and the signed errors, where a lag shows as a negative phase error. In the same CI run, with the extracted blocks, `boot_v` is 0.98, 0.91 and 1.02 V at tt, slow and fast, `sampler_vmax` 1.43, 1.34 and 1.54 V, `vin_min_mv` 127, 133 and 123 mV, and the signed phase error -0.24, -0.24 and -0.16 deg. The analog supply and reference power with the logic in d_cosim (`analog_uw`, conversions 1 and 2) is 0.45, 0.44 and 0.57 uW.
 
 Every bench that holds the comparator puts breakpoints through each evaluation (`benches/evaluation_guard.spice`), because ngspice's gear integration otherwise damps the latch's regeneration and leaves it balanced (doc/design_notes.rst). `make sweep` ran the adc bench over mismatch samples 1 to 10 at tt and at slow and over five other tissues and excitation phases, and every run finished with no undecided evaluation (doc/sweeps.rst; those runs simulated the extracted comparator and the sampler's schematic). `make crossings` ran each block's shortest bench at six crossings of the ranges, where every row was met (doc/crossings.rst).
 

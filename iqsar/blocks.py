@@ -1,4 +1,6 @@
 import os
+import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -61,6 +63,21 @@ def run_deck(deck, name, header, netlist, folder, timeout=900):
 
     run = Path(folder) / name
     run.mkdir(parents=True, exist_ok=True)
+
+    # ngspice lowercases a d_cosim model's sim_args, so a path with capitals
+    # (mktemp's folders) is not found. Each co-simulated file is copied into
+    # the run folder under a lowercase name.
+    copies = []
+
+    def local_copy(match):
+        source = Path(match.group(1))
+        if not source.is_file():
+            raise SimulationError(f"{name}: co-simulation file {source} is missing")
+        copies.append(f"cosim{len(copies)}.vvp")
+        shutil.copy(source, run / copies[-1])
+        return f'sim_args=["./{copies[-1]}"]'
+
+    text = re.sub(r'sim_args=\["([^"]+)"\]', local_copy, text)
     (run / ".spiceinit").write_text(SPICEINIT.format(kit=_kit()))
     (run / "run.sp").write_text(text)
     log = run / "run.log"

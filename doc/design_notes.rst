@@ -369,6 +369,17 @@ Jitter at the wrong operating point
    out as 40 mV. The point is now set on the buffer's first stage, whose gain
    is about ten.
 
+Logic missing from the agreement run
+   The agreement bench's whole-converter run failed at every corner in a
+   clone under a folder from ``mktemp -d`` (``/tmp/tmp.RpuVM8nmCa``): every
+   comparator-clock measure was out of interval, and the log said that
+   ``/tmp/tmp.rpuvm8nmca/.../sar_control.vvp`` could not be opened. ngspice
+   lowercases the sim_args string of a d_cosim model, so a path with capitals
+   is lost, and the Icarus side never ran. An earlier clean clone lay under
+   ``/tmp/ci_r3``, all lowercase, which hid it. signoff's own deck benches
+   copy the logic into the run folder, and the block runner now does the
+   same, under a lowercase name.
+
 Linearity run time
    Two hundred draws took 3.9 CPU minutes, half of it numpy's BLAS threads
    and the code density of a ramp at 1/64 LSB. The command now holds numpy

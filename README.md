@@ -34,7 +34,7 @@ The input is sampled on the falling clk edge of cycle 4, which is also the phase
 
 ## Results
 
-Every row of the specification, with its figure at each corner, from `bash .ci/run` on a clean clone of commit c84d0b3 (44.6 minutes on 8 cores; `signoff run signoff/millivolt_iq_sar.toml` gave SIGNOFF PASS). The transistor rows simulate the sampler and the comparator from their extracted layouts, with the CDAC and its drivers as schematics, and the RTL in d_cosim (the power bench runs the Yosys-mapped logic on transistors instead). The model rows run `iqsar/model.py` with parameters from block simulations at the same corner. doc/datasheet.rst has the same table with every own row, the model's parameters and the main curves.
+Every row of the specification, with its figure at each corner, from `bash .ci/run` on a clean clone of commit c84d0b3 (44.6 minutes on 8 cores; `signoff run signoff/millivolt_iq_sar.toml` gave SIGNOFF PASS). The transistor rows simulate the sampler and the comparator from their extracted layouts, with the CDAC and its drivers as schematics, and the RTL in d_cosim (the power bench runs the Yosys-mapped logic on transistors instead). The model rows run `iqsar/model.py` with parameters from block simulations at the same corner. doc/datasheet.rst has the same table with every own row, the model's parameters and the main curves. A second clean-clone run, of commit 92385f9 in a `mktemp -d` folder with an empty HOME, gave the same figures and SIGNOFF PASS in 43.0 minutes.
 
 | Figure | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|

@@ -24,17 +24,17 @@ $(MAPPED): rtl/sar_control.sv scripts/map_logic.tcl
 	mkdir -p $(dir $@)
 	STDLIB=$(STDLIB) OUTPUT=$@ TMPDIR=/tmp yosys -q -c scripts/map_logic.tcl
 
-$(BUILD)/gds/comparator.gds: scripts/layout_comparator.py scripts/layout_kit.py
+$(BUILD)/gds/comparator.gds: layout/comparator.py layout/kit.py
 	mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) OUTPUT=$@ $(PYTHON_EXE) scripts/layout_comparator.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) OUTPUT=$@ $(PYTHON_EXE) layout/comparator.py
 
-$(BUILD)/gds/sampler.gds: scripts/layout_sampler.py scripts/layout_kit.py
+$(BUILD)/gds/sampler.gds: layout/sampler.py layout/kit.py
 	mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) OUTPUT=$@ $(PYTHON_EXE) scripts/layout_sampler.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) OUTPUT=$@ $(PYTHON_EXE) layout/sampler.py
 
 # Magic cannot extract the isolbox, so signoff simulates this netlist
-$(BUILD)/extract/sampler.spice: $(BUILD)/gds/sampler.gds scripts/extract_sampler.py
-	LAYOUT=$< OUTPUT=$@ $(PYTHON) scripts/extract_sampler.py
+$(BUILD)/extract/sampler.spice: $(BUILD)/gds/sampler.gds layout/extract_sampler.py
+	LAYOUT=$< OUTPUT=$@ $(PYTHON) layout/extract_sampler.py
 
 # Stands in for signoff's LVS of the sampler, which refuses the isolbox: the
 # transistors and capacitors that Magic extracts against the schematic
@@ -48,9 +48,9 @@ sampler-lvs: $(BUILD)/extract/sampler.spice
 
 picture: $(BUILD)/gds/comparator.gds $(BUILD)/gds/sampler.gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) LAYOUT=$(BUILD)/gds/comparator.gds OUTPUT=doc/comparator_layout.png \
-	    $(PYTHON_EXE) scripts/layout_png.py
+	    $(PYTHON_EXE) layout/png.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) LAYOUT=$(BUILD)/gds/sampler.gds OUTPUT=doc/sampler_layout.png \
-	    $(PYTHON_EXE) scripts/layout_png.py
+	    $(PYTHON_EXE) layout/png.py
 
 # The conversion control through the OpenROAD flow, as signoff runs it
 flow:

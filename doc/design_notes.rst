@@ -398,7 +398,7 @@ PCell library lost its own temporary file
    library writes each PCell module, preprocessed, to that fixed name in the
    temporary folder and deletes it once loaded, and signoff builds the two
    faults at the same time, so one build deleted the other's file.
-   ``scripts/layout_kit.py`` now gives each process a temporary folder of its
+   ``layout/kit.py`` now gives each process a temporary folder of its
    own before it loads the library.
 
 Wire loads refused by LVS
@@ -503,7 +503,7 @@ Sampler layout
 --------------
 
 Isolated wells too small for their devices
-   ``scripts/layout_sampler.py`` places each isolated well's devices and its
+   ``layout/sampler.py`` places each isolated well's devices and its
    well tie in one row, 0.6 um inside the well, which the kit's nmosi.b rule
    (1.24 um from nBuLay to Activ) needs. The schematic's wells did not hold
    them. The negative bias well grew from 4 to 9.76 um in length, the switch
@@ -547,7 +547,7 @@ Plate track under the input
 
 No extraction or LVS of the isolbox
    Magic extracts no isolbox, so ``signoff extract`` asks for the project's
-   own netlist. ``scripts/extract_sampler.py`` flattens the layout, extracts
+   own netlist. ``layout/extract_sampler.py`` flattens the layout, extracts
    it with Magic (capacitance only) and appends the five isolbox lines that
    the layout script writes beside the GDS. Flattening matters, because in
    a hierarchical extraction Magic gives each PCell's transistor the

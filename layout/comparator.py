@@ -2,10 +2,10 @@
 
 import os
 
-from layout_kit import TRACK, Drawing, failure, load_kit
+from kit import TRACK, Drawing, failure, load_kit
 
 OUTPUT = os.environ.get("OUTPUT", "build/gds/comparator.gds")
-fail = failure("layout_comparator")
+fail = failure("comparator")
 
 PITCH = 0.55      # track pitch in a channel
 GAP = 0.4         # between the channels of two rows

@@ -2,11 +2,11 @@
 
 import os
 
-from layout_kit import TRACK, Drawing, failure, load_kit
+from kit import TRACK, Drawing, failure, load_kit
 
 OUTPUT = os.environ.get("OUTPUT", "build/gds/sampler.gds")
 ISOLBOXES = os.path.splitext(OUTPUT)[0] + "_isolbox.spice"
-fail = failure("layout_sampler")
+fail = failure("sampler")
 
 PITCH = 0.8       # track pitch in a channel, wide to keep the gate nets light
 GAP = 0.7         # between devices in a row, so neighbouring pSD stays 0.31 apart

@@ -14,7 +14,7 @@ SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (29, 0), (30, 0), (31
          (14, 0), (50, 0), (36, 0), (67, 0), (126, 0), (10, 2), (10, 25)}
 
 if not os.path.exists(LAYOUT):
-    sys.exit(f"layout_png: {LAYOUT} is missing, run make first")
+    sys.exit(f"png: {LAYOUT} is missing, run make first")
 
 view = pya.LayoutView()
 view.load_layout(LAYOUT)

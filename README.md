@@ -85,11 +85,11 @@ The noise deck takes the integration time from one evaluation at 1 mV, from the 
 
 ### Layouts
 
-The comparator and the sampler are drawn by short KLayout scripts (`scripts/layout_comparator.py`, `scripts/layout_sampler.py`) from the kit's PCells, and each is signed off as its own block by `signoff run signoff/comparator.toml` and `signoff run signoff/sampler.toml`. `make picture` draws doc/comparator_layout.png and doc/sampler_layout.png.
+The comparator and the sampler are drawn by short KLayout scripts (`layout/comparator.py`, `layout/sampler.py`) from the kit's PCells, and each is signed off as its own block by `signoff run signoff/comparator.toml` and `signoff run signoff/sampler.toml`. `make picture` draws doc/comparator_layout.png and doc/sampler_layout.png.
 
 The comparator's input pair is split into four two-finger devices in an A B B A row between two dummies, and every other p-side net is wired as the mirror image of its n-side twin, so the extracted lp and ln carry the same wiring (15.3 fF). The kit's DRC deck finds no error, LVS matches 28 devices and 7 ports, and the block is 26.6 by 44.7 um. Its own row counts wrong, late and undecided decisions for 1 mV (0.5 LSB) and full-scale inputs at input common modes of 0.3, 0.5 and 0.7 V, on the extracted layout, and is met at tt, slow and fast (delay at 1 mV 13.7, 246.8 and 6.0 ns).
 
-The sampler's two switch paths are mirrored about the axis on which the shared hold-bias circuit sits, each with its boot capacitor beside it, and the isolated wells are the kit's isolbox. The kit's DRC deck finds no error and the block is 100.8 by 81.4 um. signoff's LVS refuses the isolbox device, so `make sampler-lvs` stands in for it (netgen with the kit's setup on Magic's extraction, 46 devices and 25 nets), and the project's own extraction (`scripts/extract_sampler.py`) is simulated. Its row, the feedthrough of the sampler with its CDAC load, gives -76.5, -77.3 and -75.6 dB at tt, slow and fast on that extraction.
+The sampler's two switch paths are mirrored about the axis on which the shared hold-bias circuit sits, each with its boot capacitor beside it, and the isolated wells are the kit's isolbox. The kit's DRC deck finds no error and the block is 100.8 by 81.4 um. signoff's LVS refuses the isolbox device, so `make sampler-lvs` stands in for it (netgen with the kit's setup on Magic's extraction, 46 devices and 25 nets), and the project's own extraction (`layout/extract_sampler.py`) is simulated. Its row, the feedthrough of the sampler with its CDAC load, gives -76.5, -77.3 and -75.6 dB at tt, slow and fast on that extraction.
 
 ### Logic
 
@@ -150,8 +150,7 @@ The tests (pytest, the netgen check of the sampler, then `signoff run` on every 
 | `benches/` | ngspice decks run by `signoff`, the d_cosim wrapper of the RTL, and the block decks of the model (`benches/model/`) |
 | `benches/logic/`, `scripts/logic.sh` | Icarus testbench and reset test of the RTL, and the command that runs both |
 | `scripts/map_logic.tcl` | Yosys mapping of the RTL to sg13g2 cells for the power bench |
-| `scripts/layout_comparator.py`, `scripts/layout_sampler.py`, `scripts/layout_kit.py`, `scripts/layout_png.py` | KLayout scripts of the two drawn blocks (`make` writes build/gds/), their shared drawing helpers, and their pictures |
-| `scripts/extract_sampler.py` | Magic extraction of the sampler with its isolated wells |
+| `layout/comparator.py`, `layout/sampler.py`, `scripts/layout_kit.py`, `scripts/layout_png.py` | KLayout scripts of the two drawn blocks (`make` writes build/gds/), their shared drawing helpers, and their pictures |
 | `flow/` | OpenROAD flow of the conversion control: configuration, constraints, run and timing scripts |
 | `scripts/sweep_table.py`, `scripts/overrange_table.py`, `crossings/` | Records of `make sweep`, `make overrange` and `make crossings`, outside CI |
 | `scripts/datasheet_plots.py`, `scripts/datasheet_table.py` | Generators of the datasheet's plots and results table (`make datasheet`) |

@@ -150,7 +150,7 @@ The tests (pytest, the netgen check of the sampler, then `signoff run` on every 
 | `benches/` | ngspice decks run by `signoff`, the d_cosim wrapper of the RTL, and the block decks of the model (`benches/model/`) |
 | `benches/logic/`, `scripts/logic.sh` | Icarus testbench and reset test of the RTL, and the command that runs both |
 | `scripts/map_logic.tcl` | Yosys mapping of the RTL to sg13g2 cells for the power bench |
-| `layout/comparator.py`, `layout/sampler.py`, `scripts/layout_kit.py`, `scripts/layout_png.py` | KLayout scripts of the two drawn blocks (`make` writes build/gds/), their shared drawing helpers, and their pictures |
+| `layout/` | KLayout script of each drawn block (`make` writes build/gds/), their shared drawing helpers (`kit.py`), the sampler's Magic extraction with its isolated wells (`extract_sampler.py`) and the layout pictures (`png.py`) |
 | `flow/` | OpenROAD flow of the conversion control: configuration, constraints, run and timing scripts |
 | `scripts/sweep_table.py`, `scripts/overrange_table.py`, `crossings/` | Records of `make sweep`, `make overrange` and `make crossings`, outside CI |
 | `scripts/datasheet_plots.py`, `scripts/datasheet_table.py` | Generators of the datasheet's plots and results table (`make datasheet`) |

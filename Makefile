@@ -3,7 +3,8 @@ BUILD  := build
 
 COSIM  := $(BUILD)/cosim/sar_control.vvp
 MAPPED := $(BUILD)/logic/sar_control_mapped.spice
-LAYOUTS := $(BUILD)/gds/comparator.gds $(BUILD)/gds/sampler.gds $(BUILD)/extract/sampler.spice
+LAYOUTS := $(BUILD)/gds/comparator.gds $(BUILD)/gds/sampler.gds $(BUILD)/gds/cdac.gds \
+    $(BUILD)/gds/cdac_driver.gds $(BUILD)/extract/sampler.spice $(BUILD)/extract/cdac.spice
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= $(PYTHON)
 STDLIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -32,9 +33,18 @@ $(BUILD)/gds/sampler.gds: layout/sampler.py layout/kit.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) OUTPUT=$@ $(PYTHON_EXE) layout/sampler.py
 
-# Magic cannot extract the isolbox, so signoff simulates this netlist
-$(BUILD)/extract/sampler.spice: $(BUILD)/gds/sampler.gds layout/extract_sampler.py
-	LAYOUT=$< OUTPUT=$@ $(PYTHON) layout/extract_sampler.py
+$(BUILD)/gds/cdac_driver.gds: layout/cdac_driver.py layout/kit.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) OUTPUT=$@ $(PYTHON_EXE) layout/cdac_driver.py
+
+$(BUILD)/gds/cdac.gds: layout/cdac.py layout/kit.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) OUTPUT=$@ $(PYTHON_EXE) layout/cdac.py
+
+# The netlists that the whole converter simulates. Magic cannot extract the
+# sampler's isolbox, and the CDAC's units are merged a bit at a time.
+$(BUILD)/extract/%.spice: $(BUILD)/gds/%.gds layout/extract.py circuits/%.spice
+	LAYOUT=$< OUTPUT=$@ $(PYTHON) layout/extract.py $*
 
 # Stands in for signoff's LVS of the sampler, which refuses the isolbox: the
 # transistors and capacitors that Magic extracts against the schematic
@@ -46,10 +56,14 @@ sampler-lvs: $(BUILD)/extract/sampler.spice
 	    sampler_lvs.out > sampler_lvs.log
 	grep -q 'Circuits match uniquely' $(BUILD)/extract/sampler_lvs.out
 
-picture: $(BUILD)/gds/comparator.gds $(BUILD)/gds/sampler.gds
+picture: $(BUILD)/gds/comparator.gds $(BUILD)/gds/sampler.gds $(BUILD)/gds/cdac.gds $(BUILD)/gds/cdac_driver.gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) LAYOUT=$(BUILD)/gds/comparator.gds OUTPUT=doc/comparator_layout.png \
 	    $(PYTHON_EXE) layout/png.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) LAYOUT=$(BUILD)/gds/sampler.gds OUTPUT=doc/sampler_layout.png \
+	    $(PYTHON_EXE) layout/png.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) LAYOUT=$(BUILD)/gds/cdac.gds OUTPUT=doc/cdac_layout.png \
+	    $(PYTHON_EXE) layout/png.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) LAYOUT=$(BUILD)/gds/cdac_driver.gds OUTPUT=doc/cdac_driver_layout.png \
 	    $(PYTHON_EXE) layout/png.py
 
 # The conversion control through the OpenROAD flow, as signoff runs it
@@ -64,15 +78,27 @@ test: all pytest sampler-lvs signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The whole converter takes most of the cores and sets the length of the run,
+# so the block configurations run one after another beside it.
+MAIN_CONFIG := signoff/millivolt_iq_sar.toml
+BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG) %.limits.toml,$(CONFIGS))
+MAIN_JOBS ?= 6
+BLOCK_JOBS ?= 2
+
 signoff: all
 	mkdir -p $(BUILD)
-	@status=0; count=0; for config in $(CONFIGS); do \
-	    case $$config in *.limits.toml) continue;; esac; \
-	    count=$$((count + 1)); \
-	    signoff run $$config | tee $(BUILD)/signoff-$$(basename $$config .toml).log; \
-	    tail -n 1 $(BUILD)/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	@[ -f $(MAIN_CONFIG) ] || { echo "$(MAIN_CONFIG) is missing"; exit 1; }
+	@signoff run -j $(MAIN_JOBS) $(MAIN_CONFIG) > $(BUILD)/signoff-millivolt_iq_sar.log 2>&1 & main=$$!; \
+	for config in $(BLOCK_CONFIGS); do \
+	    signoff run -j $(BLOCK_JOBS) $$config > $(BUILD)/signoff-$$(basename $$config .toml).log 2>&1; \
 	done; \
-	[ $$count -gt 0 ] || { echo "no configuration in signoff/"; status=1; }; \
+	wait $$main; \
+	status=0; \
+	for config in $(MAIN_CONFIG) $(BLOCK_CONFIGS); do \
+	    log=$(BUILD)/signoff-$$(basename $$config .toml).log; \
+	    echo "== signoff run $$config"; cat $$log; \
+	    tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; \
 	exit $$status
 
 # Recorded outside CI. Every run is kept in doc/sweeps.rst, failures too.

@@ -547,7 +547,7 @@ Plate track under the input
 
 No extraction or LVS of the isolbox
    Magic extracts no isolbox, so ``signoff extract`` asks for the project's
-   own netlist. ``layout/extract_sampler.py`` flattens the layout, extracts
+   own netlist. ``layout/extract.py sampler`` flattens the layout, extracts
    it with Magic (capacitance only) and appends the five isolbox lines that
    the layout script writes beside the GDS. Flattening matters, because in
    a hierarchical extraction Magic gives each PCell's transistor the
@@ -559,3 +559,73 @@ No extraction or LVS of the isolbox
    the kit's setup on Magic's transistors and capacitors against the
    schematic and stands in until then. It does not check the isolboxes,
    which come from the layout script.
+
+CDAC layout
+-----------
+
+Bit 9 light at the side columns
+   In the first extraction bit 9 was 0.156 LSB light. The top-plate sheet
+   stopped at the outer plate edges, while every inner unit has TopMetal1
+   over the slots beside it, and bit 9 holds both side columns. The sheet
+   now runs one slot's width (0.24 um) past the side plates, which leaves
+   bit 9 at -0.023 LSB. With the vss frame beside it (see below) the first
+   fix had been 0.54 um, which put the extra fringe on the frame.
+
+Top-plate parasitic of the first cut
+   The first cut gave 51.2 fF a side against a budget of 30 fF for the whole
+   plate, which the sampler and comparator already load with 13.3 fF. Of
+   it, 43.8 fF went to vss, from the sheet's edges to a vss Metal5 frame
+   0.24 um away and to the ring's TopMetal1 bands 1.64 um away (TopMetal1
+   is 2 um thick and only about 0.85 um above Metal5). The ring moved out
+   (8 um pitch from the array), the side and top frame went, and the ring's
+   bands moved to its outer half. That gave 24.0 fF. A free sheet edge
+   still costs 35 to 45 aF/um, and the slots between plates let the sheet
+   see the substrate (7.6 fF).
+
+Ring top plates left floating
+   Without the ring's TopMetal1 bands each ring unit's top plate became a
+   net of its own with about 0.08 fF to the array's top plate. The bands
+   stay, on the ring's outer half.
+
+Bench refused for its includes
+   The bench first named the kit's header with ``.include``. signoff
+   supplies the models and cells itself and refuses such a deck. Two AC
+   runs with ``alter`` also failed on the N side, because ``if`` does not
+   expand ``{$side}`` and vectors of one AC plot are gone after the next.
+   The bench now holds two copies of the CDAC, one with each plate driven,
+   in one AC run.
+
+Whole-converter run time with 2,048 units
+   With the schematic rewritten as one cap_cmim per unit, the adc bench at
+   tt took 14.0 CPU minutes against 9.2 with one strip a bit, because the
+   kit's cap_cmim puts a 55 mohm resistor in front of its capacitor and so
+   adds a node a unit. ``layout/extract.py cdac`` merges each bit's units
+   into one cap_cmim of the same area and perimeter, which has the same
+   capacitance and the same mismatch spread, and keeps every wiring
+   capacitance that Magic extracts. The whole converter simulates that
+   netlist, and ``signoff/cdac.toml`` signs off Magic's own extraction with
+   every unit.
+
+Drift on the held plates through rshunt
+   ``rshunt=1e12`` ties every node to ground, the node inside each unit
+   too, so a plate of 1,025 units sees about 1 nS and droops by some
+   0.3 mV/us at 1 V. With the units of the schematic the driver bench first
+   read a settling time of 294 ns at slow where the driver settles in 4 ns.
+   Its settled level is now the line through the plate difference 3 and
+   4.9 us after the edge, and the converter's benches simulate the merged
+   extraction, which has one such node a bit.
+
+Driver layout
+-------------
+
+Contacts off the 5 nm grid
+   The ends of the vdd rail were not on the 5 nm grid, so its centred
+   contacts landed on 1 nm positions, were written 0.161 um wide and read
+   as contact bars (CntB.a1, CntB.b). The rail ends and the first contact
+   are snapped to the grid.
+
+Via pads under the minimum area
+   A bare 0.29 um via pad is 0.084 um2, under the 0.09 um2 of Metal1 and the
+   0.144 um2 of Metal2 (M1.d, M2.d), and so were the 0.3 um drains with
+   their pads. The pads are stretched along their column to 0.29 by 0.36 um
+   on Metal1 and 0.29 by 0.52 um on Metal2.

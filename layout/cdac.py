@@ -1,0 +1,219 @@
+"""Draw the CDAC from the kit's cmim PCell and write build/gds/cdac.gds."""
+
+import os
+
+from kit import Drawing, failure, load_kit
+
+OUTPUT = os.environ.get("OUTPUT", "build/gds/cdac.gds")
+fail = failure("cdac")
+
+UNIT = {"w": "1.5u", "l": "1.5u"}
+MIM = 1.5         # MIM square, at 0..1.5 in the PCell
+PLATE = 0.6       # Metal5 plate beyond the MIM on every side
+PITCH = 2.94      # 2.7 um plates 0.24 apart (Mn.e, plates are wide lines)
+GRID = 32
+RING = 8.0        # unit pitch out to the ring, so the sheet's edges see no vss metal nearby
+SIDE_SHEET = 0.24  # sheet beyond the side plates, as over a slot between columns
+END_SHEET = -0.72  # sheet edge at the top and bottom, back over the outer units' own TopMetal1
+WIDE_SPACE = 0.24
+
+WIRE = 0.2
+CUT = 0.19
+END = 0.15        # wire beyond the last via, over the 0.05 um endcap rule
+TRACK_PITCH = 0.42
+BUS_PITCH = 0.5
+BUS_WIDTH = 0.26
+BUS_TOP = -1.3    # first bus, below the array's bottom plates (-0.6)
+BOTTOM_RING = -7.0
+
+NETS = ["vss"] + list(range(10))   # buses from the array down; vss is the dummy's net
+
+
+# ASSIGNMENT
+# Column pairs are counted outwards from the grid's centre. Pair k >= 1 takes
+# bit 9 - (trailing zeros of k): odd pairs bit 9, then 8, 7 and 6, each set
+# spread across the grid. The centre pair repeats the rule along its rows for
+# bits 5 to 2, and its middle 2 x 2 holds bit 1 on a diagonal, bit 0 and the
+# dummy. Every set is symmetric about the centre except bit 0 and the dummy.
+def trailing_zeros(value):
+    return (value & -value).bit_length() - 1
+
+
+def distance(index):
+    return abs(2 * index - (GRID - 1)) // 2
+
+
+def assign(column, row):
+    pair = distance(column)
+    if pair > 0:
+        return 9 - trailing_zeros(pair)
+    rows = distance(row)
+    if rows > 0:
+        return 5 - trailing_zeros(rows)
+    middle = GRID // 2
+    if (column < middle) == (row < middle):
+        return 1
+    return 0 if column < middle else "vss"
+
+
+def assignment():
+    grid = {(c, r): assign(c, r) for c in range(GRID) for r in range(GRID)}
+    counts = {}
+    for net in grid.values():
+        counts[net] = counts.get(net, 0) + 1
+    for bit in range(10):
+        if counts.get(bit, 0) != 2 ** bit:
+            fail(f"bit {bit} has {counts.get(bit, 0)} units, not {2 ** bit}")
+    if counts.get("vss", 0) != 1:
+        fail(f"the dummy has {counts.get('vss', 0)} units, not 1")
+    return grid
+
+
+def track_offsets(nets):
+    """Track x under a column's plates, from the PCell origin, one per net."""
+    if len(nets) == 1:
+        return {nets[0]: MIM / 2}
+    if len(nets) > 6:
+        fail(f"a column needs {len(nets)} tracks, and only 6 fit under its plates")
+    first = MIM / 2 - (len(nets) - 1) * TRACK_PITCH / 2
+    return {net: round(first + k * TRACK_PITCH, 3) for k, net in enumerate(nets)}
+
+
+def net_order(net):
+    return NETS.index(net)
+
+
+def draw_side(drawing, grid, prefix, origin):
+    """One array with its ring and channels, x measured outwards from the axis."""
+    width = (GRID - 1) * PITCH
+    left, right = origin - PLATE, origin + width + MIM + PLATE
+    top = width + MIM + PLATE
+
+    # UNITS
+    for (column, row) in grid:
+        drawing.pcell("cmim", UNIT, origin + column * PITCH, row * PITCH)
+
+    # TOP-PLATE SHEET
+    # Over every plate. At the side columns, which hold only bit 9, it goes on
+    # over a slot's width, so that bit 9 keeps the fringe its inner units get
+    # over their slots. At the top and bottom it stops over the outer units'
+    # own TopMetal1, where its edge sees less of the frame and the substrate.
+    drawing.rect("TopMetal1", left - SIDE_SHEET, -PLATE - END_SHEET, right + SIDE_SHEET, top + END_SHEET)
+
+    # RING
+    # Dummy units tied to vss on both plates, kept RING pitches out at the
+    # sides and the top so that no vss metal lies within a few um of the
+    # sheet's edges. Their TopMetal1 bands run on the ring's outer half. The
+    # inner column reaches the axis, where it joins the other side's ring.
+    low, high = origin - RING, origin + width + RING
+    ring_top = width + RING
+    columns = [low] + [origin + c * PITCH for c in range(GRID)] + [high]
+    rows = [BOTTOM_RING, BOTTOM_RING / 2] + [r * PITCH for r in range(GRID)]
+    rows += [width + k * PITCH for k in range(1, int((RING - MIM - 0.6) / PITCH) + 1)] + [ring_top]
+    places = {(x, y) for x in columns for y in (BOTTOM_RING, ring_top)}
+    places |= {(x, y) for x in (low, high) for y in rows}
+    for x, y in sorted(places):
+        drawing.pcell("cmim", UNIT, x, y)
+    outer_left, outer_right = low - PLATE, high + MIM + PLATE
+    outer_bottom, outer_top = BOTTOM_RING - PLATE, ring_top + MIM + PLATE
+
+    # Metal5 frame: the bus band below the array, then the ring's own plates
+    drawing.rect("Metal5", outer_left, outer_bottom, outer_right, -PLATE - WIDE_SPACE)
+    drawing.rect("Metal5", outer_left, ring_top - PLATE, outer_right, outer_top)
+    drawing.rect("Metal5", outer_left, outer_bottom, low + MIM + PLATE, outer_top)
+    drawing.rect("Metal5", high - PLATE, outer_bottom, outer_right, outer_top)
+
+    # TopMetal1 bands
+    drawing.rect("TopMetal1", outer_left, outer_bottom, outer_right, BOTTOM_RING + MIM - 0.12)
+    drawing.rect("TopMetal1", outer_left, ring_top + 0.12, outer_right, outer_top)
+    drawing.rect("TopMetal1", outer_left, outer_bottom, low + MIM - 0.12, outer_top)
+    drawing.rect("TopMetal1", high + 0.12, outer_bottom, outer_right, outer_top)
+
+    # TopVia1 between ring units ties the ring's top plates to its Metal5
+    for c in range(0, GRID - 1, 4):
+        x = origin + c * PITCH + MIM + (PITCH - MIM) / 2
+        for y in (BOTTOM_RING, ring_top):
+            drawing.square("TopVia1", x, y + MIM / 2, 0.42)
+
+    # COLUMN TRACKS
+    # Metal4 under the plates, down to the bus band below the array
+    bus_y = {net: BUS_TOP - net_order(net) * BUS_PITCH for net in NETS}
+    bus_xs = {net: [] for net in NETS}
+    for column in range(GRID):
+        units = {}
+        for row in range(GRID):
+            units.setdefault(grid[(column, row)], []).append(row)
+        offsets = track_offsets(sorted(units, key=net_order, reverse=True))
+        for net, rows_of_net in units.items():
+            x = origin + column * PITCH + offsets[net]
+            y_top = max(rows_of_net) * PITCH + MIM / 2
+            drawing.rect("Metal4", x - WIRE / 2, bus_y[net] - END, x + WIRE / 2, y_top + END)
+            for row in rows_of_net:
+                drawing.square("Via4", x, row * PITCH + MIM / 2, CUT)
+            drawing.square("Via3", x, bus_y[net], CUT)
+            bus_xs[net].append(x)
+
+    # OUTPUTS
+    # Metal2 from each bus straight down to the bottom edge, where the drivers
+    # sit, in the order bit 9 at the axis to bit 0 and vss outside
+    outputs = list(range(9, -1, -1)) + ["vss"]
+    step = (right - left) / len(outputs)
+    pins = {}
+    for k, net in enumerate(outputs):
+        x = round(left + (k + 0.5) * step, 2)
+        drawing.rect("Metal2", x - WIRE / 2, outer_bottom, x + WIRE / 2, bus_y[net] + END)
+        drawing.square("Via2", x, bus_y[net], CUT)
+        bus_xs[net].append(x)
+        pins[net] = x
+
+    # BUSES
+    # The vss bus runs on under the side frames and ties them at both ends
+    bus_xs["vss"] += [left - 1.0, right + 1.0]
+    for net in NETS:
+        y = bus_y[net]
+        x1, x2 = min(bus_xs[net]) - END, max(bus_xs[net]) + END
+        if x2 - x1 < 1.0:
+            x2 = x1 + 1.0
+        drawing.rect("Metal3", x1, y - BUS_WIDTH / 2, x2, y + BUS_WIDTH / 2)
+    for x in (left - 1.0, right + 1.0):
+        drawing.via3(x, bus_y["vss"])
+        drawing.via4(x, bus_y["vss"])
+
+    # PINS
+    for net, x in pins.items():
+        name = "vss" if net == "vss" else f"{prefix}{net}"
+        drawing.rect("Metal2.pin", x - WIRE / 2, outer_bottom, x + WIRE / 2, outer_bottom + 0.4)
+        drawing.text("Metal2.pin", name, x, outer_bottom + 0.2)
+        drawing.text("Metal2.text", name, x, outer_bottom + 0.2)
+    middle = (left + right) / 2
+    sheet_top = top + END_SHEET
+    drawing.rect("TopMetal1.pin", middle - 1.0, sheet_top - 2.0, middle + 1.0, sheet_top)
+    drawing.text("TopMetal1.pin", f"top{prefix[1]}", middle, sheet_top - 1.0)
+    drawing.text("TopMetal1.text", f"top{prefix[1]}", middle, sheet_top - 1.0)
+
+
+def main():
+    grid = assignment()
+    load_kit(fail)
+    drawing = Drawing("cdac", fail)
+    for name, number in (("TopMetal1.pin", (126, 2)), ("TopMetal1.text", (126, 25))):
+        drawing.index[name] = drawing.layout.layer(*number)
+
+    # The two rings meet on the axis, P on the left and N mirrored on the right
+    origin = RING + PLATE
+    drawing.sign = -1
+    draw_side(drawing, grid, "bp", origin)
+    drawing.sign = 1
+    draw_side(drawing, grid, "bn", origin)
+
+    try:
+        os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
+        drawing.layout.write(OUTPUT)
+    except Exception as error:
+        fail(f"could not write {OUTPUT}: {error}")
+    box = drawing.top.dbbox()
+    print(f"wrote {OUTPUT}: {box.width():.2f} x {box.height():.2f} um")
+
+
+if __name__ == "__main__":
+    main()

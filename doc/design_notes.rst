@@ -571,16 +571,41 @@ Bit 9 light at the side columns
    bit 9 at -0.023 LSB. With the vss frame beside it (see below) the first
    fix had been 0.54 um, which put the extra fringe on the frame.
 
-Top-plate parasitic of the first cut
-   The first cut gave 51.2 fF a side against a budget of 30 fF for the whole
-   plate, which the sampler and comparator already load with 13.3 fF. Of
-   it, 43.8 fF went to vss, from the sheet's edges to a vss Metal5 frame
-   0.24 um away and to the ring's TopMetal1 bands 1.64 um away (TopMetal1
-   is 2 um thick and only about 0.85 um above Metal5). The ring moved out
-   (8 um pitch from the array), the side and top frame went, and the ring's
-   bands moved to its outer half. That gave 24.0 fF. A free sheet edge
-   still costs 35 to 45 aF/um, and the slots between plates let the sheet
-   see the substrate (7.6 fF).
+Top-plate parasitic over its budget
+   The whole plate may carry 30 fF, and the sampler and comparator take
+   13.3 fF of it (``benches/top_parasitic.sp`` without the CDAC), so the
+   array's own share must stay under about 16.5 fF a side. It took three
+   attempts, each measured with ``signoff sim signoff/cdac.toml cdac`` on
+   the extraction.
+
+   - The first cut gave 51.2 fF a side. Of it, 43.8 fF went to vss, from
+     the sheet's edges to a vss Metal5 frame 0.24 um away and to the ring's
+     TopMetal1 bands 1.64 um away (TopMetal1 is 2 um thick and only about
+     0.85 um above Metal5).
+   - The ring moved out (8 um pitch from the array), the side and top frame
+     went, and the ring's bands moved to its outer half: 24.0 fF. A free
+     sheet edge still costs 35 to 45 aF/um whatever lies beyond it, and the
+     slots between plates let the sheet see the substrate (7.6 fF). Metal5
+     strips under the free edges took more than they saved, and a ring
+     farther out turned the vss part into substrate coupling.
+   - Each unit now owns a Metal3 shield under the slot below it and the slot
+     on its outer side, tied to its own column track, so the sheet's
+     coupling through the slots goes to the bits in proportion. Each
+     column's Metal5 runs 3.5 um past the sheet's top and bottom edges (the
+     bottom piece over the tracks, tied to the column's bit, and to bits 5
+     and 4 under the two centre columns, which came up short), and the vss
+     frame over the bus band moved down below it: 13.8 fF, with bit_weight
+     0.037 LSB at tt. The whole plate carries 27.1 fF at the worst corner.
+
+Shield vias and spacing
+   The Via3 on the first of six tracks stuck out of its shield, which must
+   stay 0.21 um from the next unit's strip (V3.c1), and the first row's
+   shields came 0.23 um from the vss bus where 0.24 um is needed (M3.e).
+   The tracks of the shared centre columns moved 0.11 um outwards, and the
+   shields reach 0.09 um below their slot. A bottom extension of 5 um
+   shorted bits 4 to 7 through the ring's plates, and one of 4 um left its
+   Via4 below the ends of the short bits' tracks, so the extension stays at
+   3.5 um with its via 0.3 um below the grid.
 
 Ring top plates left floating
    Without the ring's TopMetal1 bands each ring unit's top plate became a

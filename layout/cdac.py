@@ -16,15 +16,22 @@ RING = 8.0        # unit pitch out to the ring, so the sheet's edges see no vss 
 SIDE_SHEET = 0.24  # sheet beyond the side plates, as over a slot between columns
 END_SHEET = -0.72  # sheet edge at the top and bottom, back over the outer units' own TopMetal1
 WIDE_SPACE = 0.24
+SHIELD_OVERLAP = 0.1  # slot shield under the plates beside its slot
+SHIELD_BELOW = 0.09  # 0.24 um clear of the first bus (M3.e)
+SHIELD_SPACE = 0.21
 
 WIRE = 0.2
 CUT = 0.19
 END = 0.15        # wire beyond the last via, over the 0.05 um endcap rule
 TRACK_PITCH = 0.42
+TRACK_SHIFT = 0.11  # shared columns, so the slot shield encloses the first track's Via3
 BUS_PITCH = 0.5
 BUS_WIDTH = 0.26
 BUS_TOP = -1.3    # first bus, below the array's bottom plates (-0.6)
 BOTTOM_RING = -7.0
+TOP_EXTENSION = 3.5     # outer plates carried on past the sheet's top and bottom edges
+BOTTOM_EXTENSION = 3.5  # down to the bottom ring's plates, which join the frame
+CENTRE_EXTENSION_BITS = (5, 4)  # owners of the extensions below the two centre columns
 
 NETS = ["vss"] + list(range(10))   # buses from the array down; vss is the dummy's net
 
@@ -75,7 +82,7 @@ def track_offsets(nets):
         return {nets[0]: MIM / 2}
     if len(nets) > 6:
         fail(f"a column needs {len(nets)} tracks, and only 6 fit under its plates")
-    first = MIM / 2 - (len(nets) - 1) * TRACK_PITCH / 2
+    first = MIM / 2 - (len(nets) - 1) * TRACK_PITCH / 2 + TRACK_SHIFT
     return {net: round(first + k * TRACK_PITCH, 3) for k, net in enumerate(nets)}
 
 
@@ -117,8 +124,11 @@ def draw_side(drawing, grid, prefix, origin):
     outer_left, outer_right = low - PLATE, high + MIM + PLATE
     outer_bottom, outer_top = BOTTOM_RING - PLATE, ring_top + MIM + PLATE
 
-    # Metal5 frame: the bus band below the array, then the ring's own plates
-    drawing.rect("Metal5", outer_left, outer_bottom, outer_right, -PLATE - WIDE_SPACE)
+    # Metal5 frame: the bus band below the bottom extensions, then the ring's own plates
+    gap = PITCH - MIM - 2 * PLATE
+    extension_bottom = -PLATE - gap - BOTTOM_EXTENSION
+    frame_top = extension_bottom - WIDE_SPACE
+    drawing.rect("Metal5", outer_left, outer_bottom, outer_right, frame_top)
     drawing.rect("Metal5", outer_left, ring_top - PLATE, outer_right, outer_top)
     drawing.rect("Metal5", outer_left, outer_bottom, low + MIM + PLATE, outer_top)
     drawing.rect("Metal5", high - PLATE, outer_bottom, outer_right, outer_top)
@@ -134,6 +144,18 @@ def draw_side(drawing, grid, prefix, origin):
         x = origin + c * PITCH + MIM + (PITCH - MIM) / 2
         for y in (BOTTOM_RING, ring_top):
             drawing.square("TopVia1", x, y + MIM / 2, 0.42)
+
+    # EDGE EXTENSIONS
+    # Each column's plates go on past the sheet's top and bottom edges, so
+    # that the fringe of those edges lands on the bits in proportion. At the
+    # top the extension is the top unit's own plate. At the bottom it is a
+    # plate of its own over the tracks, tied to the column's bit. Under the
+    # centre columns it goes to bits 5 and 4, which the tracks crossing the
+    # centre rows' slots leave short.
+    for column in range(GRID):
+        x0 = origin + column * PITCH
+        drawing.rect("Metal5", x0 - PLATE, top - 0.1, x0 + MIM + PLATE, top + TOP_EXTENSION)
+        drawing.rect("Metal5", x0 - PLATE, extension_bottom, x0 + MIM + PLATE, -PLATE - gap)
 
     # COLUMN TRACKS
     # Metal4 under the plates, down to the bus band below the array
@@ -153,6 +175,29 @@ def draw_side(drawing, grid, prefix, origin):
             drawing.square("Via3", x, bus_y[net], CUT)
             bus_xs[net].append(x)
 
+        # Extension below the column, on its owner's track
+        if distance(column) > 0:
+            owner = grid[(column, 0)]
+        else:
+            owner = CENTRE_EXTENSION_BITS[column - GRID // 2 + 1]
+        drawing.square("Via4", origin + column * PITCH + offsets[owner], -PLATE - gap - 0.3, CUT)
+
+        # SLOT SHIELDS
+        # Every unit owns the slot below it and the slot on its outer side,
+        # on Metal3 tied to its own track, so the sheet over the slots couples
+        # to the bits alike instead of to the substrate.
+        for row in range(GRID):
+            net = grid[(column, row)]
+            x0, y0 = origin + column * PITCH, row * PITCH
+            slot_x, slot_y = x0 + MIM + PLATE, y0 - PLATE
+            outer = slot_x + gap if column == GRID - 1 else slot_x + gap + SHIELD_OVERLAP
+            bottom = slot_y - gap - SHIELD_BELOW
+            drawing.rect("Metal3", x0 - PLATE + SHIELD_OVERLAP + SHIELD_SPACE, bottom,
+                         outer, slot_y + SHIELD_OVERLAP)
+            drawing.rect("Metal3", slot_x - SHIELD_OVERLAP, bottom, outer,
+                         y0 + PITCH - PLATE - gap - SHIELD_BELOW - SHIELD_SPACE)
+            drawing.square("Via3", x0 + offsets[net], slot_y - gap / 2, CUT)
+
     # OUTPUTS
     # Metal2 from each bus straight down to the bottom edge, where the drivers
     # sit, in the order bit 9 at the axis to bit 0 and vss outside
@@ -167,7 +212,7 @@ def draw_side(drawing, grid, prefix, origin):
         pins[net] = x
 
     # BUSES
-    # The vss bus runs on under the side frames and ties them at both ends
+    # The vss bus runs on under the side frames and drops to the frame at both ends
     bus_xs["vss"] += [left - 1.0, right + 1.0]
     for net in NETS:
         y = bus_y[net]
@@ -177,7 +222,8 @@ def draw_side(drawing, grid, prefix, origin):
         drawing.rect("Metal3", x1, y - BUS_WIDTH / 2, x2, y + BUS_WIDTH / 2)
     for x in (left - 1.0, right + 1.0):
         drawing.via3(x, bus_y["vss"])
-        drawing.via4(x, bus_y["vss"])
+        drawing.rect("Metal4", x - WIRE / 2, frame_top - 0.4, x + WIRE / 2, bus_y["vss"])
+        drawing.via4(x, frame_top - 0.3)
 
     # PINS
     for net, x in pins.items():

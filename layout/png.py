@@ -26,5 +26,10 @@ for layer in view.each_layer():
 view.set_config("background-color", "#ffffff")
 view.set_config("text-visible", "true")
 view.zoom_fit()
-view.save_image(OUTPUT, 560, 900)
+
+# The picture takes the layout's proportions, within 300 to 900 pixels a side
+box = view.active_cellview().layout().top_cell().dbbox()
+width = 800 if box.width() >= box.height() else 560
+height = min(900, max(300, round(width * box.height() / box.width()) + 40))
+view.save_image(OUTPUT, width, height)
 print(f"wrote {OUTPUT}")

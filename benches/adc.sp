@@ -83,11 +83,8 @@ xcore vinp vinn sample_l cclk_l dac0_l dac1_l dac2_l dac3_l dac4_l dac5_l dac6_l
 save v(xcore.comp_clk) v(xcore.xcomparator.lp) v(xcore.xcomparator.ln)
 + v(xcore.sample) v(valid) v(phase1) v(phase0) v(code9) v(code8) v(code7) v(code6) v(code5)
 + v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(vinp) v(vinn) v(xcore.topp) v(xcore.topn) v(xcore.sample) v(vdd)
-+ v(xcore.xsampler.xp.gate) v(xcore.xsampler.xp.boot) v(xcore.xsampler.xp.control)
-+ v(xcore.xsampler.xp.well) v(xcore.xsampler.xp.middle)
-+ v(xcore.xsampler.xn.gate) v(xcore.xsampler.xn.boot) v(xcore.xsampler.xn.control)
-+ v(xcore.xsampler.xn.well) v(xcore.xsampler.xn.middle) i(vdd) i(vrefsrc) v(vrefsrc)
++ v(vinp) v(vinn) v(xcore.topp) v(xcore.topn) v(vdd)
++ v(xcore.xsampler.xp.boot) v(xcore.xsampler.xp.well) i(vdd) i(vrefsrc) v(vrefsrc)
 * ngspice drops trtol to 1 once XSPICE devices are present, which doubles the
 * run time here with no change in the codes. The usual 7 is restored.
 set xtrtol=7
@@ -116,45 +113,11 @@ meas tran adc_t_first when v(xcore.sample)=$&vhalf fall=1 td=$&t_release
 let boot = v(xcore.xsampler.xp.boot) - v(xcore.xsampler.xp.well)
 meas tran boot_v find boot at=$&adc_t_first
 
-* SAMPLER DEVICE VOLTAGES
-* Only terminal pairs that hold a bootstrapped node (gate, boot, control), or
-* the well, which dips below vss at the hold edge, can pass vdd. The largest
-* of them over the whole run is kept sample by sample.
-let sampler_worst = 0 * time
-foreach side p n
-  let pair = abs(v(xcore.xsampler.x{$side}.gate) - v(xcore.top{$side}))
-  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
-  let pair = abs(v(xcore.xsampler.x{$side}.gate) - v(vin{$side}))
-  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
-  let pair = abs(v(xcore.xsampler.x{$side}.gate) - v(xcore.xsampler.x{$side}.well))
-  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
-  let pair = abs(v(xcore.xsampler.x{$side}.boot) - v(xcore.xsampler.x{$side}.well))
-  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
-  let pair = abs(v(xcore.xsampler.x{$side}.boot) - v(xcore.xsampler.x{$side}.gate))
-  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
-  let pair = abs(v(xcore.xsampler.x{$side}.boot) - v(vdd))
-  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
-  let pair = abs(v(xcore.xsampler.x{$side}.gate) - v(vdd))
-  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
-  let pair = abs(v(xcore.xsampler.x{$side}.gate) - v(xcore.xsampler.x{$side}.control))
-  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
-  let pair = abs(v(xcore.xsampler.x{$side}.control) - v(xcore.xsampler.x{$side}.boot))
-  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
-  let pair = abs(v(xcore.xsampler.x{$side}.control) - v(xcore.sample))
-  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
-  let pair = abs(v(xcore.xsampler.x{$side}.control) - v(xcore.xsampler.x{$side}.well))
-  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
-  let pair = abs(v(xcore.xsampler.x{$side}.control) - 0)
-  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
-  let pair = abs(v(xcore.xsampler.x{$side}.gate) - v(xcore.xsampler.x{$side}.middle))
-  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
-  let pair = abs(v(xcore.xsampler.x{$side}.well) - v(vdd))
-  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
-  let pair = abs(v(xcore.xsampler.x{$side}.well) - v(xcore.sample))
-  let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
-end
-meas tran sampler_vmax max sampler_worst
+.endc
 
+.include $ROOT/benches/sampler_vmax.spice
+
+.control
 * INPUT KICK AT THE HOLD EDGE
 * The lowest of vinp and vinn within 20 ns after each sampling edge. A failed
 * edge measure voids the run, so no edge is skipped unseen.

@@ -3,6 +3,15 @@ comparator decisions, delay, energy and kickback
 .param per=1562.5n thigh=781n t0=2.5u vod=1m
 .param t1={t0+per} t2={t0+2*per} t3={t0+3*per} t4={t0+4*per} t5={t0+5*per}
 
+* CDAC LOAD
+* Each trial's plates are the CDAC itself, with its bottom plates held by
+* sources at the sample-state levels (bp9 and bn0 to bn8 at 0, the rest at
+* vref), as they stand during the decision of bit 9.
+.subckt bottoms topp topn
+vref ref 0 pwl(0 0 100n 0 1.1u {vref})
+xcdac topp topn ref ref ref ref ref ref ref ref ref 0 0 0 0 0 0 0 0 0 0 ref 0 cdac
+.ends
+
 * DECISION TRIAL
 * Inputs ramp with the supplies. Six decisions of alternating sign (large, -vod, +vod, -large, +vod, -vod), so every output edge is a decision.
 .subckt trial ckin vsup vbuf cm=0.5 big=1
@@ -12,8 +21,7 @@ vn sn 0 pwl(0 0 100n 0 1.1u {cm-big/2} {t1-400n} {cm-big/2} {t1-399n} {cm+vod/2}
 + {t3-400n} {cm-vod/2} {t3-399n} {cm+big/2} {t4-400n} {cm+big/2} {t4-399n} {cm-vod/2} {t5-400n} {cm-vod/2} {t5-399n} {cm+vod/2})
 rp sp inp 100
 rn sn inn 100
-cp inp 0 3.7p   $ top plate
-cn inn 0 3.7p
+xdac inp inn bottoms
 xbck ck ckin vbuf 0 sg13g2_buf_1
 xc inp inn ck outp outn vsup 0 comparator
 xbp bp outp vbuf 0 sg13g2_buf_1
@@ -33,8 +41,7 @@ xtpn ap sw inp 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xtpp ap swb inp vbuf sg13_lv_pmos w=2u l=0.13u ng=1
 xtnn an sw inn 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xtnp an swb inn vbuf sg13_lv_pmos w=2u l=0.13u ng=1
-cp inp 0 3.7p
-cn inn 0 3.7p
+xdac inp inn bottoms
 xbck ck ckin vbuf 0 sg13g2_buf_1
 xc inp inn ck outp outn vsup 0 comparator
 xbp bp outp vbuf 0 sg13g2_buf_1

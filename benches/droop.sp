@@ -105,4 +105,7 @@ if abs(droop_neg_lsb) > droop_lsb
 end
 print held_pos held_neg droop_pos_lsb droop_neg_lsb droop_lsb
 .endc
+
+* Full-scale inputs of either sign, the sampler's largest stress
+.include $ROOT/benches/sampler_vmax.spice
 .end

@@ -26,8 +26,10 @@ xc topp topn bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bn0 bn1 bn2 bn3 bn4 bn5 bn6
 xd 0 0 0 0 0 0 0 0 0 vdd bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9
 + bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 vref vdd 0 cdac_driver
 
+.csparam thd_vhalf={vdd/2} thd_lsb={vref/512}
+
 .control
-save v(topp) v(topn)
+save v(topp) v(topn) v(vinp) v(vinn) v(sample)
 tran 5n 129.2u 0 10n
 
 * The first hold starts at 1.5 us. Each sample is read 50 ns before the next track.
@@ -35,11 +37,16 @@ let thd_t_first = 1.95e-6
 let thd_period = 1e-6
 let thd_samples = 128
 print thd_t_first thd_period thd_samples
+print thd_vhalf thd_lsb
 
+* The input at the switches is kept with the held plates, so that each held
+* sample can be checked against the input at its own sampling edge.
 set wr_singlescale
 set wr_vecnames
 let vdiff = v(topp) - v(topn)
-wrdata thd.txt vdiff
+let vin = v(vinp) - v(vinn)
+let sample = v(sample)
+wrdata thd.txt vdiff vin sample
 .endc
 
 .end

@@ -47,9 +47,16 @@ xn vinn topn sample sampleb neg vdd vss sampler_switch
 .subckt sampler_switch vin top sample sampleb neg vdd vss
 
 * SWITCH AND BOOT
-xsw top gate vin well sg13_lv_nmos w=5u l=0.13u ng=2          $ Ron 216 ohm at slow and vin = 1.0 V, shared drain on the plate
+* The switch alone, extracted, is 257 ohm at slow and vin = 1.0 V (241 ohm at
+* 0.5 V), from a 20 uA step into the plate in track. With the drivers the
+* track time constant is 1.45 ns on the 4.07 pF plate at slow, or 357 ohm
+* (ron_ohm of the model bench). The boot charges to vdd in hold, and sharing
+* with the extracted gate wiring costs 0.16 to 0.18 V of it at slow (0.20 to
+* 0.22 V at tt) as track starts. That is nearly all of the boot's loss by the
+* sampling edge (boot_v of the adc bench, 0.91 V at slow).
+xsw top gate vin well sg13_lv_nmos w=5u l=0.13u ng=2          $ switch alone 257 ohm at slow, shared drain on the plate
 xin well gate vin well sg13_lv_nmos w=1u l=0.13u              $ boot bottom onto vin in track
-xboot boot well cap_cmim w=14u l=14u                          $ 290 fF, so charge sharing costs the gate about 0.1 V
+xboot boot well cap_cmim w=14u l=14u                          $ 290 fF, charge sharing 0.16 to 0.18 V at slow
 xwelldn well sampleb vss vss sg13_lv_nmos w=0.5u l=0.13u      $ boot bottom and well to vss in hold
 
 * The switch, its bottom-plate follower and xhold sit in an isolated p-well

@@ -140,18 +140,64 @@ def feedthrough_figures(folder):
 
 # THD
 
+# A held sample is its input at the sampling edge, moved by the lag and the
+# pedestal. At slow the lag is 2.4 ns from the sample node's edge (the track
+# time constant and the gate's fall), 1.9 LSB at the zero crossings of the
+# full-scale tone, and the pedestal is a 0.24 % gain, 1.2 LSB at the peaks,
+# so the worst sample is 2.1 LSB off. A switch that never opens lets the
+# plates follow the input for the 450 ns to the read, up to 340 LSB.
+HELD_ERROR_LSB = 3.0
+
+
+def falling_edges(time, level, threshold):
+    """Times at which level falls through threshold, interpolated."""
+    high = level > threshold
+    falls = np.flatnonzero(high[:-1] & ~high[1:])
+    return time[falls] + (threshold - level[falls]) * (time[falls + 1] - time[falls]) / (
+        level[falls + 1] - level[falls])
+
+
+def held_errors(table, instants, period, threshold, lsb):
+    """Held sample less the input at its sampling edge, in LSB, for each read instant.
+
+    Every read must follow exactly one falling edge of the sample node within
+    the period before it."""
+    edges = falling_edges(table["time"], table["sample"], threshold)
+    errors = []
+    for index, instant in enumerate(instants):
+        before = edges[(edges > instant - period) & (edges < instant)]
+        if before.size != 1:
+            raise BenchError(f"sample {index} at {instant:g} s follows {before.size} sampling edges "
+                             f"in the {period:g} s before it, 1 needed")
+        held = np.interp(instant, table["time"], table["vdiff"])
+        driven = np.interp(before[0], table["time"], table["vin"])
+        errors.append((held - driven) / lsb)
+    return np.array(errors)
+
+
 def thd_figures(folder):
     folder = Path(folder)
-    scalars = read_scalars(folder / LOG, ["thd_t_first", "thd_period", "thd_samples"])
-    table = read_table(folder / "thd.txt", ["vdiff"])
+    scalars = read_scalars(folder / LOG, ["thd_t_first", "thd_period", "thd_samples", "thd_vhalf", "thd_lsb"])
+    table = read_table(folder / "thd.txt", ["vdiff", "vin", "sample"])
     count = _whole_number(scalars["thd_samples"], "thd_samples", spectrum.MIN_SAMPLES)
-    if scalars["thd_period"] <= 0:
-        raise BenchError(f"thd_period = {scalars['thd_period']:g} s is not positive")
+    period = scalars["thd_period"]
+    for name in ("thd_period", "thd_vhalf", "thd_lsb"):
+        if scalars[name] <= 0:
+            raise BenchError(f"{name} = {scalars[name]:g} is not positive")
 
-    instants = scalars["thd_t_first"] + np.arange(count) * scalars["thd_period"]
-    _inside(table["time"], instants[0], instants[-1], "the sampling instants")
+    instants = scalars["thd_t_first"] + np.arange(count) * period
+    _inside(table["time"], instants[0] - period, instants[-1], "the sampling periods")
+    errors = held_errors(table, instants, period, scalars["thd_vhalf"], scalars["thd_lsb"])
+    worst = float(np.max(np.abs(errors)))
+    if worst > HELD_ERROR_LSB:
+        index = int(np.argmax(np.abs(errors)))
+        raise BenchError(f"sample {index} is held {errors[index]:.1f} LSB from the input at its sampling edge, "
+                         f"more than {HELD_ERROR_LSB:g} LSB, so the record is not a held one")
+
     samples = np.interp(instants, table["time"], table["vdiff"])
-    return {"thd_dbc": spectrum.thd_dbc(samples)}
+    return {"thd_dbc": spectrum.thd_dbc(samples),
+            "thd_held_error_lsb": worst,
+            "thd_held_mean_lsb": float(np.mean(errors))}
 
 
 # ADC

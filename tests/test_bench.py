@@ -126,13 +126,38 @@ def test_feedthrough_window_rejected(tmp_path, start, stop):
 
 # THD
 
-def write_thd(folder, samples=128, stop=140e-6):
-    time = np.arange(0, stop, 10e-9)
+LSB = 1.0 / 512
+TRACK = 0.5e-6          # each period tracks first, then holds
+
+
+def write_thd(folder, samples=128, stop=140e-6, pedestal_lsb=1.5, opens=True, columns=("vdiff", "vin", "sample"),
+              **scalars):
+    """A held record: the plates follow the input in track and keep its value at each falling edge."""
+    period = 1e-6
+    starts = np.arange(1e-6, stop, period)
+    edges = starts + TRACK
+    shape = np.sort(np.concatenate([[0.0], starts - 0.5e-9, starts + 0.5e-9, edges - 0.5e-9, edges + 0.5e-9]))
+    levels = np.tile([0.0, 1.2, 1.2, 0.0], starts.size)
+    time = np.unique(np.concatenate([np.arange(0, stop, 10e-9), shape[shape < stop]]))
+    sample = np.interp(time, shape, np.concatenate([[0.0], levels]))
+
     omega = 2 * np.pi * 31 / 128 * 1e6
-    vdiff = 0.9 * np.sin(omega * time) + 0.009 * np.sin(3 * omega * time + 0.5)
-    np.savetxt(folder / "thd.txt", np.column_stack([time, vdiff]), fmt="%.10e",
-               header="time vdiff", comments="")
-    write_scalars(folder, {"thd_t_first": 5.3e-6, "thd_period": 1e-6, "thd_samples": samples})
+
+    def driven(instants):
+        return 0.9 * np.sin(omega * instants) + 0.009 * np.sin(3 * omega * instants + 0.5)
+
+    last = np.searchsorted(edges, time, side="left") - 1
+    holding = (last >= 0) & (time < starts[np.minimum(last + 1, starts.size - 1)])
+    vin = driven(time)
+    held = driven(edges[np.maximum(last, 0)]) + pedestal_lsb * LSB
+    vdiff = np.where(holding & opens, held, vin)
+
+    data = {"vdiff": vdiff, "vin": vin, "sample": sample}
+    np.savetxt(folder / "thd.txt", np.column_stack([time] + [data[name] for name in columns]), fmt="%.10e",
+               header=" ".join(["time", *columns]), comments="")
+    values = {"thd_t_first": 1.95e-6, "thd_period": period, "thd_samples": samples, "thd_vhalf": 0.6, "thd_lsb": LSB}
+    values.update(scalars)
+    write_scalars(folder, values)
 
 
 def test_thd_end_to_end(tmp_path):
@@ -140,6 +165,65 @@ def test_thd_end_to_end(tmp_path):
     code, figures, errors = post("thd", tmp_path)
     assert code == 0, errors
     assert figures["thd_dbc"] == pytest.approx(-40.0, abs=0.05)
+    assert figures["thd_held_error_lsb"] == pytest.approx(1.5, abs=0.02)
+    assert figures["thd_held_mean_lsb"] == pytest.approx(1.5, abs=0.02)
+
+
+def test_thd_negative_pedestal(tmp_path):
+    write_thd(tmp_path, pedestal_lsb=-2.5)
+    figures = bench.thd_figures(tmp_path)
+    assert figures["thd_held_error_lsb"] == pytest.approx(2.5, abs=0.02)
+    assert figures["thd_held_mean_lsb"] == pytest.approx(-2.5, abs=0.02)
+
+
+def test_thd_switch_never_opens_rejected(tmp_path):
+    write_thd(tmp_path, opens=False)
+    code, figures, errors = post("thd", tmp_path)
+    assert code != 0 and not figures
+    assert "not a held one" in errors
+
+
+def test_thd_pedestal_beyond_bound_rejected(tmp_path):
+    write_thd(tmp_path, pedestal_lsb=bench.HELD_ERROR_LSB + 0.5)
+    with pytest.raises(BenchError, match="not a held one"):
+        bench.thd_figures(tmp_path)
+
+
+@pytest.mark.parametrize("columns, message", [
+    (("vdiff", "sample"), "columns named vin"),
+    (("vdiff", "vin"), "columns named sample"),
+])
+def test_thd_missing_column_rejected(tmp_path, columns, message):
+    write_thd(tmp_path, columns=columns)
+    code, figures, errors = post("thd", tmp_path)
+    assert code != 0 and not figures
+    assert message in errors
+
+
+def test_thd_garbled_input_rejected(tmp_path):
+    write_thd(tmp_path)
+    record = tmp_path / "thd.txt"
+    lines = record.read_text().splitlines()
+    row = lines[500].split()
+    row[2] = "0.4x"
+    lines[500] = " ".join(row)
+    record.write_text("\n".join(lines) + "\n")
+    with pytest.raises(BenchError):
+        bench.thd_figures(tmp_path)
+
+
+def test_thd_missing_lsb_rejected(tmp_path):
+    write_thd(tmp_path)
+    log = tmp_path / "run.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(True) if not line.startswith("thd_lsb")))
+    with pytest.raises(BenchError, match="no value for thd_lsb"):
+        bench.thd_figures(tmp_path)
+
+
+def test_thd_missing_edge_rejected(tmp_path):
+    write_thd(tmp_path, thd_t_first=1.45e-6)
+    with pytest.raises(BenchError, match="sampling edges"):
+        bench.thd_figures(tmp_path)
 
 
 def test_thd_beyond_data_rejected(tmp_path):

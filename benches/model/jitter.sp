@@ -5,17 +5,20 @@ Aperture jitter of the sampling edge, an estimate from .noise
 
 * The kit buffer that faces the logic drives the sampler, as in sar_core, and
 * the logic's edge reaches it in 100 ps. The switches hold DC inputs at
-* mid-scale and the CDAC is left out, because only the edge path from the
-* buffer to the pull-down of both gates matters here.
+* mid-scale, and the CDAC loads them with its drivers in the sample state.
 vdd vdd 0 {vdd}
+vref vref 0 {vref}
 vin sample_in 0 dc 0 ac 1
 xbuffer sample sample_in vdd 0 sg13g2_buf_1
 xwire sample 0 cparasitic c=10f
 vinp vinp 0 0.5
 vinn vinn 0 0.5
-ctopp topp 0 3.7p
-ctopn topn 0 3.7p
 xsampler vinp vinn topp topn sample vdd 0 sampler
+
+* CDAC IN THE SAMPLE STATE
+xcdac topp topn bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 0 cdac
+xdriver 0 0 0 0 0 0 0 0 0 vdd bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9
++ bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 vref vdd 0 cdac_driver
 .csparam vhalf={vdd/2} vsupply={vdd}
 
 .control

@@ -27,10 +27,59 @@ rref vrefsrc vref 10
 * after 4 us of hold, which charges the boot capacitors.
 vsample sample_in 0 pulse(0 {vdd} {t0} 100p 100p {t_track} {period})
 
-* DAC IN THE SAMPLE STATE
-* dac9 is high; it falls for 10 us in the hold of conversion 5.
+* DAC
+* Conversions 0 to 4 run the successive approximation of their level, as the
+* logic would drive it, so the plates move toward mid-scale in every hold and
+* the off switches see the voltage of a real conversion. The dac word is the
+* sample state (dac9 alone high) in track. In the hold of conversion 5 it
+* stays there, but dac9 falls for 10 us. Conversions 6 and 7 hold the sample
+* state throughout.
+.param lsb={vref/512}
+.param code0={max(0, min(1023, floor(512 + vd0/lsb + 0.5)))}
+.param code1={max(0, min(1023, floor(512 + vd1/lsb + 0.5)))}
+.param code2={max(0, min(1023, floor(512 + vd2/lsb + 0.5)))}
+.param code3={max(0, min(1023, floor(512 + vd3/lsb + 0.5)))}
+.param code4={max(0, min(1023, floor(512 + vd4/lsb + 0.5)))}
 .param t_msb={t0 + 5*period + t_track + 1u}
-vdac9 dac9 0 pwl(0 0 1u {vdd} {t_msb} {vdd} {t_msb + 100p} 0 {t_msb + 10u} 0 {t_msb + 10u + 100p} {vdd})
+
+* Bit b is set on the falling clk edge of cycle 13 - b, takes its code's
+* value on that of cycle 14 - b, and returns to its sample-state level on
+* that of cycle 15, with 100 ps edges as from the logic's bridge.
+.subckt sar_bit out b=0 first=0
+.param k0={floor(code0/pow(2, b)) - 2*floor(code0/pow(2, b + 1))}
+.param k1={floor(code1/pow(2, b)) - 2*floor(code1/pow(2, b + 1))}
+.param k2={floor(code2/pow(2, b)) - 2*floor(code2/pow(2, b + 1))}
+.param k3={floor(code3/pow(2, b)) - 2*floor(code3/pow(2, b + 1))}
+.param k4={floor(code4/pow(2, b)) - 2*floor(code4/pow(2, b + 1))}
+.param t_set={(13.5 - b)*tclk} t_keep={(14.5 - b)*tclk} t_back={15.5*tclk}
+vbit out 0 pwl(0 0 1u {first*vdd}
++ {t0 + t_set} {first*vdd} {t0 + t_set + 100p} {vdd} {t0 + t_keep} {vdd} {t0 + t_keep + 100p} {k0*vdd}
++ {t0 + t_back} {k0*vdd} {t0 + t_back + 100p} {first*vdd}
++ {t0 + period + t_set} {first*vdd} {t0 + period + t_set + 100p} {vdd}
++ {t0 + period + t_keep} {vdd} {t0 + period + t_keep + 100p} {k1*vdd}
++ {t0 + period + t_back} {k1*vdd} {t0 + period + t_back + 100p} {first*vdd}
++ {t0 + 2*period + t_set} {first*vdd} {t0 + 2*period + t_set + 100p} {vdd}
++ {t0 + 2*period + t_keep} {vdd} {t0 + 2*period + t_keep + 100p} {k2*vdd}
++ {t0 + 2*period + t_back} {k2*vdd} {t0 + 2*period + t_back + 100p} {first*vdd}
++ {t0 + 3*period + t_set} {first*vdd} {t0 + 3*period + t_set + 100p} {vdd}
++ {t0 + 3*period + t_keep} {vdd} {t0 + 3*period + t_keep + 100p} {k3*vdd}
++ {t0 + 3*period + t_back} {k3*vdd} {t0 + 3*period + t_back + 100p} {first*vdd}
++ {t0 + 4*period + t_set} {first*vdd} {t0 + 4*period + t_set + 100p} {vdd}
++ {t0 + 4*period + t_keep} {vdd} {t0 + 4*period + t_keep + 100p} {k4*vdd}
++ {t0 + 4*period + t_back} {k4*vdd} {t0 + 4*period + t_back + 100p} {first*vdd}
++ {t_msb} {first*vdd} {t_msb + 100p} 0 {t_msb + 10u} 0 {t_msb + 10u + 100p} {first*vdd})
+.ends
+
+xbit0 dac0 sar_bit b=0
+xbit1 dac1 sar_bit b=1
+xbit2 dac2 sar_bit b=2
+xbit3 dac3 sar_bit b=3
+xbit4 dac4 sar_bit b=4
+xbit5 dac5 sar_bit b=5
+xbit6 dac6 sar_bit b=6
+xbit7 dac7 sar_bit b=7
+xbit8 dac8 sar_bit b=8
+xbit9 dac9 sar_bit b=9 first=1
 vcclk cclk 0 0
 
 * INPUT
@@ -56,10 +105,13 @@ bsrcn srcn 0 v={vref/2 - v(vd)/2}
 rsp srcp vinp 100
 rsn srcn vinn 100
 
-.csparam t0={t0} period={period} t_msb={t_msb} slope={slope} vhalf={vdd/2}
+* The held plates are read 300 ns after the sampling edge, before the first
+* decision moves the DAC, and again 500 ns after it has returned to the sample
+* state on the falling edge of cycle 15.
+.csparam t0={t0} period={period} t_msb={t_msb} slope={slope} vhalf={vdd/2} t_return={11*tclk + 500n}
 
 * CONVERTER
-xcore vinp vinn sample_in cclk 0 0 0 0 0 0 0 0 0 dac9 comp_p comp_n vref vdd 0 sar_core
+xcore vinp vinn sample_in cclk dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9 comp_p comp_n vref vdd 0 sar_core
 
 .control
 save v(srcp) v(srcn) v(vinp) v(vinn) v(xcore.topp) v(xcore.topn) v(xcore.sample) v(vref)
@@ -94,7 +146,7 @@ repeat 5
   let held = v(xcore.topp) - v(xcore.topn)
   let input = v(srcp) - v(srcn)
   let t_after = sampler_edge$&conversion + 300n
-  let t_end = sampler_edge$&conversion + 17.5u
+  let t_end = sampler_edge$&conversion + t_return
   let t_start = t0 + conversion*period
   meas tran input_before find input when v(xcore.sample)=$&vhalf fall=1 td=$&t_start
   meas tran held_after find held at=$&t_after

@@ -141,7 +141,8 @@ crossings: all
 	rm -rf $(BUILD)/crossings
 	-signoff sim crossings/crossings.toml feedthrough thd droop comparator -j $(JOBS) \
 	    --out $(BUILD)/crossings > $(BUILD)/crossings.log 2>&1
-	cat $(BUILD)/crossings/spec/table.md
+	$(PYTHON) scripts/crossings_table.py crossings/crossings.toml $(BUILD)/crossings/spec/values.csv \
+	    $$(git rev-parse --short HEAD 2>/dev/null) > doc/crossings.rst
 
 clean:
 	rm -rf $(BUILD)

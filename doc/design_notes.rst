@@ -169,6 +169,23 @@ Excitation before the supplies
    its phase reference. This was first taken for the cause of the power
    bench's stop in the ramp, which it was not (see above).
 
+One terminal-pair check in two decks
+   The adc and droop benches both print the largest voltage across two
+   terminals of a sampler device. ``source`` of a control script replaces
+   the current circuit, so it could not share the check. The check is now
+   ``benches/sampler_vmax.spice``, with its own ``.save`` lines and a second
+   ``.control`` block that each deck includes after its own, and ngspice
+   runs the blocks in order.
+
+Model droop from a parked DAC
+   The sampler deck of the model held its five levels with the DAC in the
+   sample state, so the off switch saw almost no voltage. Each of those
+   conversions now drives its own successive-approximation word on dac0 to
+   dac9 as a PWL through the kit buffers and the drivers. At fast the held
+   value now grows by about 25 V/s at +-1 V (0.21 LSB over a conversion)
+   where it decayed by 21 V/s before, as the droop bench also shows on
+   transistors.
+
 Sampler
 -------
 

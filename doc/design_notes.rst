@@ -657,6 +657,17 @@ Drift on the held plates through rshunt
    4.9 us after the edge, and the converter's benches simulate the merged
    extraction, which has one such node a bit.
 
+Planted MSB fault left behind by the units
+   The planted fault that gave each MSB one unit too few patched the strips
+   of the old schematic and no longer applied, and the converter now
+   simulates the drawn array in any case. A slip in the layout alone does not
+   move the dnl row either. signoff checks that the project's extraction
+   matches the schematic, parallel devices merged and their areas compared,
+   and leaves the row unmeasured when it does not. The fault is now a slip
+   made in the schematic and the drawn array alike, the dummy wired to the
+   LSB's channel (``tests/faults/dummy_on_lsb.patch``), which a hand run of
+   the linearity bench at tt read as a DNL of 1.06 LSB at 3 sigma.
+
 Driver layout
 -------------
 

@@ -252,13 +252,7 @@ def main():
     drawing.sign = 1
     draw_side(drawing, grid, "bn", origin)
 
-    try:
-        os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
-        drawing.layout.write(OUTPUT)
-    except Exception as error:
-        fail(f"could not write {OUTPUT}: {error}")
-    box = drawing.top.dbbox()
-    print(f"wrote {OUTPUT}: {box.width():.2f} x {box.height():.2f} um")
+    drawing.write(OUTPUT)
 
 
 if __name__ == "__main__":

@@ -288,15 +288,7 @@ def main():
     load_kit(fail)
     drawing = Drawing("cdac_driver", fail)
     build(drawing)
-    try:
-        os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
-        drawing.layout.write(OUTPUT)
-    except Exception as error:
-        fail(f"could not write {OUTPUT}: {error}")
-    if not os.path.getsize(OUTPUT):
-        fail(f"{OUTPUT} is empty")
-    box = drawing.top.dbbox()
-    print(f"wrote {OUTPUT}: {box.width():.2f} x {box.height():.2f} um")
+    drawing.write(OUTPUT)
 
 
 if __name__ == "__main__":

@@ -329,13 +329,7 @@ def main():
     load_kit(fail)
     drawing = Drawing("comparator", fail)
     build(drawing)
-    try:
-        os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
-        drawing.layout.write(OUTPUT)
-    except Exception as error:
-        fail(f"could not write {OUTPUT}: {error}")
-    box = drawing.top.dbbox()
-    print(f"wrote {OUTPUT}: {box.width():.2f} x {box.height():.2f} um")
+    drawing.write(OUTPUT)
 
 
 if __name__ == "__main__":

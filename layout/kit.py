@@ -130,3 +130,15 @@ class Drawing:
         self.square("Metal4", x, y, TRACK)
         self.square("Via4", x, y, 0.19)
         self.square("Metal5", x, y, TRACK)
+
+    def write(self, output):
+        """Write the GDS and report its size; a file that cannot be written fails."""
+        try:
+            os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+            self.layout.write(output)
+        except Exception as error:
+            self.fail(f"could not write {output}: {error}")
+        if not os.path.getsize(output):
+            self.fail(f"{output} is empty")
+        box = self.top.dbbox()
+        print(f"wrote {output}: {box.width():.2f} x {box.height():.2f} um")

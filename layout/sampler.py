@@ -481,13 +481,7 @@ def main():
     load_kit(fail)
     drawing = Drawing("sampler", fail, via1_metal1=0.31)
     boxes = build(drawing)
-    try:
-        os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
-        drawing.layout.write(OUTPUT)
-    except Exception as error:
-        fail(f"could not write {OUTPUT}: {error}")
-    box = drawing.top.dbbox()
-    print(f"wrote {OUTPUT}: {box.width():.2f} x {box.height():.2f} um")
+    drawing.write(OUTPUT)
 
     # Magic extracts no isolbox, so the extraction adds these lines
     with open(ISOLBOXES, "w") as lines:

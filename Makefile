@@ -141,7 +141,7 @@ crossings: all
 	rm -rf $(BUILD)/crossings
 	-signoff sim crossings/crossings.toml feedthrough thd droop comparator -j $(JOBS) \
 	    --out $(BUILD)/crossings > $(BUILD)/crossings.log 2>&1
-	$(PYTHON) scripts/crossings_table.py crossings/crossings.toml $(BUILD)/crossings/spec/values.csv \
+	$(PYTHON) scripts/crossings_table.py crossings/crossings.toml $(BUILD)/crossings \
 	    $$(git rev-parse --short HEAD 2>/dev/null) > doc/crossings.rst
 
 clean:

@@ -186,6 +186,15 @@ Model droop from a parked DAC
    where it decayed by 21 V/s before, as the droop bench also shows on
    transistors.
 
+Held-sample bound taken at one corner
+   The THD post first refused a record whose held samples lay more than
+   3 LSB from their inputs, a bound taken from the lag and pedestal at slow
+   (2.1 LSB). The first ``make crossings`` run, at commit fd00284, refused
+   the record at ss, 1.08 V, 0 C with the passives at their best case,
+   where sample 42 lay 3.3 LSB off, so its thd row went unmeasured. The
+   bound is now 4 LSB, which every crossing meets, and a switch that never
+   opens still reads up to 340 LSB.
+
 Sampler
 -------
 

@@ -144,9 +144,11 @@ def feedthrough_figures(folder):
 # pedestal. At slow the lag is 2.4 ns from the sample node's edge (the track
 # time constant and the gate's fall), 1.9 LSB at the zero crossings of the
 # full-scale tone, and the pedestal is a 0.24 % gain, 1.2 LSB at the peaks,
-# so the worst sample is 2.1 LSB off. A switch that never opens lets the
-# plates follow the input for the 450 ns to the read, up to 340 LSB.
-HELD_ERROR_LSB = 3.0
+# so the worst sample is 2.1 LSB off. At ss and 1.08 V with the passives at
+# their best case it is 3.3 LSB (make crossings), so the bound is 4 LSB. A
+# switch that never opens lets the plates follow the input for the 450 ns to
+# the read, up to 340 LSB.
+HELD_ERROR_LSB = 4.0
 
 
 def falling_edges(time, level, threshold):

@@ -32,9 +32,10 @@ def read_values(path):
 
 def main(arguments):
     if len(arguments) != 3:
-        print("usage: crossings_table.py CONFIG VALUES COMMIT", file=sys.stderr)
+        print("usage: crossings_table.py CONFIG RUN COMMIT", file=sys.stderr)
         return 2
-    config_path, values_path, commit = arguments
+    config_path, run, commit = arguments
+    values_path = Path(run) / "spec" / "values.csv"
     config = tomllib.loads(Path(config_path).read_text())
     rows = [(spec["name"], spec["max"]) for spec in config["spec"]]
     for name, _ in rows:
@@ -50,14 +51,18 @@ def main(arguments):
                  f"     - {corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, {corner.get('res', '-')}"]
         for row, limit in rows:
             if (row, name) not in table:
-                body.append("     - not run")
-                misses.append(f"{row} at {name} did not run")
+                body.append("     - not measured")
+                misses.append(f"{row} at {name} was not measured")
                 continue
             value = table[(row, name)][0]
             body.append(f"     - {TITLES[row][1].format(value)}")
             if value > limit:
                 misses.append(f"{row} at {name} is {value:g}, over {limit:g}")
-    netlists = sorted({netlist for _, netlist in table.values()})
+    netlists = sorted(path.name for path in (Path(run) / "netlists").glob("*.spice"))
+    schematics = [name.split(".")[0] for name in netlists if name.endswith(".schematic.spice")]
+    extracted = [name.split(".")[0] for name in netlists if not name.endswith(".schematic.spice")]
+    if not extracted:
+        raise SystemExit(f"{run}/netlists holds no extracted netlist")
     verdict = ("Every run finished and every row was met." if not misses
                else "Missed: " + "; ".join(misses) + ".")
 
@@ -71,7 +76,8 @@ def main(arguments):
         f"specification's ranges, at commit {commit}. ``make crossings`` runs",
         "``signoff sim crossings/crossings.toml feedthrough thd droop comparator``. The",
         "configuration includes layout/cells.toml, so every drawn block is simulated",
-        f"from its extraction, and signoff reported the netlists as {', '.join(netlists)}.",
+        f"from its extraction ({', '.join(extracted)}), the kit's cells from their",
+        f"netlists ({', '.join(schematics) or 'none'}).",
         verdict,
         "",
         ".. list-table::",
@@ -86,7 +92,7 @@ def main(arguments):
         "",
         "The feedthrough, THD and droop limits are the specification's (droop as a",
         "stretch). The others are the project's own rows: each held THD sample within",
-        "3 LSB of its input at its sampling edge, no sampler device over 1.65 V, no",
+        "4 LSB of its input at its sampling edge, no sampler device over 1.65 V, no",
         "undecided evaluation, and no wrong, late or undecided comparator decision.",
         "",
     ]

@@ -104,10 +104,10 @@ signoff: all
 # Recorded outside CI. Every run is kept in doc/sweeps.rst, failures too.
 sweep: all
 	rm -rf $(SWEEP) && mkdir -p $(SWEEP)
-	-signoff sim signoff/millivolt_iq_sar.toml adc --corner tt --samples 10 -j $(JOBS) \
-	    --out $(SWEEP)/tt_mismatch > $(SWEEP)/tt_mismatch.log 2>&1
-	-signoff sim signoff/millivolt_iq_sar.toml adc --corner slow --samples 10 -j $(JOBS) \
-	    --out $(SWEEP)/slow_mismatch > $(SWEEP)/slow_mismatch.log 2>&1
+	for corner in tt slow; do \
+	    signoff sim signoff/millivolt_iq_sar.toml adc --corner $$corner --samples 10 -j $(JOBS) \
+	        --out $(SWEEP)/$${corner}_mismatch > $(SWEEP)/$${corner}_mismatch.log 2>&1 & \
+	done; wait
 	while read name re ri cm phase; do \
 	    sed -e "s/^\.param re=.*/.param re=$$re ri=$$ri cm=$$cm/" -e "s/phi_exc=-37/phi_exc=$$phase/" \
 	        benches/adc.sp > $(SWEEP)/adc_$$name.sp; \

@@ -37,7 +37,7 @@ def main(arguments):
         f"The adc bench's tissue, driven beyond full scale, at commit {commit}. Each run is",
         "the agreement bench (`signoff sim -D adc_deck=DECK signoff/millivolt_iq_sar.toml",
         "agreement`), so the transistor codes stand beside the model's, which clip at 0",
-        "and 1023. The sampler and comparator are extracted from their layouts.",
+        "and 1023. Every analog block is simulated from its extraction (layout/cells.toml).",
         "",
     ]
     for name, corner, level, amplitude, table in record(folder):

@@ -106,22 +106,31 @@ Timing
      - code and phase are loaded and valid is high for the cycle. The DAC
        returns to the sample state on the falling edge.
 
-The effective sampling instant lies 1.1 to 2.2 ns before the fall of sample
+The effective sampling instant lies 1.2 to 2.3 ns before the fall of sample
 at the sampler, because the plate lags its input through the switch and the
 drivers (``effective_delay_ns`` of the model bench, from extracted block
 runs). The tracking lag of a source adds to it. For the bench's tissue of
 358 ohm at -10.3 deg through 100 ohm a side, the recovered phase lags the
-analytic value by 0.16 to 0.25 deg (adc bench, transistors with the sampler
-and comparator extracted). Both come from ``bash .ci/run`` on commit
-c84d0b3.
+analytic value by 0.19 to 0.28 deg (adc bench, transistors with every analog
+block extracted). Both come from ``bash .ci/run`` on a clean clone of commit
+7adf127.
+
+Each top plate carries 27.1 fF at most besides the units of its bits and
+dummy (row top_parasitic, ``benches/top_parasitic.sp`` on the extracted
+sampler in hold, CDAC and comparator, same run): 13.3 fF of it is the
+sampler's switch and the comparator's input, and the rest the array's own
+wiring. It raises the codes by Cp/CT, 0.62 to 0.74 % (``gain_error_pct`` of
+the model bench), which the model carries.
 
 Results
 -------
 
 Every row of the specification and the project's own rows, with the figure
-at each corner. Rows run on transistors simulate the sampler and the
-comparator from their extracted layouts, with the CDAC and its drivers as
-schematics. Model rows run the model of ``iqsar/model.py`` with parameters
+at each corner. Rows run on transistors simulate every analog block from its
+extracted layout: the sampler and the CDAC from the project's own Magic
+extraction (``layout/extract.py``, the CDAC with one device a bit of the same
+area and perimeter as its units), the comparator and the drivers from
+signoff's. Model rows run the model of ``iqsar/model.py`` with parameters
 from block simulations at the same corner. Each bench runs with
 ``signoff sim signoff/millivolt_iq_sar.toml BENCH --corner X``, and
 ``signoff run signoff/millivolt_iq_sar.toml`` runs them all. A row marked
@@ -178,8 +187,8 @@ Noise figures are estimates from .noise, because ngspice has no periodic
 noise analysis and its devices are silent in transient.
 
 The model bench prints its parameters beside SNDR. These come from the same
-clean-clone run as the results table (``bash .ci/run`` on commit c84d0b3),
-with the sampler and the comparator extracted:
+clean-clone run as the results table (``bash .ci/run`` on commit 7adf127),
+with every analog block extracted:
 
 .. list-table::
    :header-rows: 1
@@ -189,13 +198,13 @@ with the sampler and the comparator extracted:
      - slow
      - fast
    * - SNDR with noise and one mismatch draw of the CDAC (dB)
-     - 60.17
-     - 60.40
-     - 59.91
+     - 60.34
+     - 60.54
+     - 59.98
    * - SNDR with every noise term off and the nominal CDAC (dB)
-     - 60.89
-     - 60.88
-     - 60.66
+     - 61.04
+     - 61.02
+     - 60.67
    * - Quantization (mV rms)
      - 0.564
      - 0.564
@@ -205,9 +214,9 @@ with the sampler and the comparator extracted:
      - 0.193
      - 0.254
    * - kT/C of both plates (mV rms)
-     - 0.047
-     - 0.043
-     - 0.053
+     - 0.045
+     - 0.041
+     - 0.051
    * - Aperture jitter, estimate from .noise (fs rms)
      - 57
      - 110
@@ -217,46 +226,46 @@ with the sampler and the comparator extracted:
      - -0.025
      - -0.075
    * - Plate capacitance, each side (pF)
-     - 3.72
-     - 4.07
-     - 3.37
+     - 4.04
+     - 4.38
+     - 3.69
    * - Input capacitance in track, each side (pF)
-     - 4.50
-     - 4.87
-     - 4.14
+     - 4.81
+     - 5.15
+     - 4.43
    * - Track time constant (ns) and on-resistance with the drivers (ohm)
-     - 0.82, 221
-     - 1.45, 357
-     - 0.62, 183
+     - 0.89, 220
+     - 1.55, 355
+     - 0.67, 181
    * - Effective delay from the input node to the held value (ns)
-     - -1.28
-     - -2.20
-     - -1.08
+     - -1.48
+     - -2.25
+     - -1.19
    * - Largest pedestal over +-1 V (mV)
-     - 1.03
-     - 0.98
-     - 0.72
+     - 0.94
+     - 0.92
+     - 0.60
    * - Largest droop over a conversion (LSB)
-     - 0.063
-     - 0.039
-     - 0.194
+     - 0.011
+     - 0.008
+     - 0.216
    * - Hold-mode feedthrough (dB)
-     - -76.5
-     - -77.3
-     - -75.6
+     - -77.2
+     - -77.9
+     - -76.4
    * - Gain error of the codes, Cp against CT (%)
-     - 0.49
-     - 0.46
-     - 0.53
+     - 0.67
+     - 0.62
+     - 0.74
 
 In the agreement bench the model gives the 16 codes of the transistors'
-run exactly at tt and at slow, and within one LSB at fast (0.71 LSB rms),
-where it puts the magnitude 0.39 % high against the transistors' 0.29 %.
-The model bench takes about one CPU minute a corner. The linearity bench
-takes about 1.1 CPU seconds a draw, so 200 draws take about 3.7 CPU minutes
-against an aim of 3, most of it in loading Python and the kit's models. The
-agreement bench runs the whole converter beside its block runs and takes
-10.5 to 11.5 minutes a corner.
+run exactly at tt and at slow, and within one LSB at fast (0.50 LSB rms).
+The model takes its droop from holds in which the DAC runs the successive
+approximation of each level, as in a conversion. In the same CI run, on
+shared cores, the model bench took 70 to 90 s a corner, the 200 draws of
+the linearity bench on the extracted CDAC finished within a minute, and the
+agreement bench, which runs the whole converter beside its block runs, took
+13.1 to 13.7 minutes a corner (wall clock, from the run folders).
 
 Open items
 ----------
@@ -272,8 +281,8 @@ Curves
 ------
 
 The plots are drawn by ``scripts/datasheet_plots.py`` (``make datasheet``)
-from the model, linearity and agreement runs of ``bash .ci/run`` on commit
-c84d0b3.
+from the model, linearity and agreement runs of ``bash .ci/run`` on a clean
+clone of commit 7adf127.
 
 .. figure:: sndr_spectrum.png
 
@@ -284,7 +293,7 @@ c84d0b3.
 .. figure:: linearity.png
 
    DNL and INL of every capacitor mismatch draw at tt (model, bit
-   capacitances from ngspice).
+   capacitances from ngspice on the extracted CDAC).
 
 .. figure:: iq_points.png
 
@@ -304,6 +313,15 @@ Layouts
 
    Sampler, 100.8 by 81.4 um, with its two switch paths mirrored about the
    hold-bias circuit.
+
+.. figure:: cdac_layout.png
+
+   CDAC, 219.7 by 108.8 um: two mirrored 32 by 32 grids of 1.5 um cap_cmim
+   units inside rings of dummies, each under its own TopMetal1 sheet.
+
+.. figure:: cdac_driver_layout.png
+
+   CDAC drivers, 56.7 by 16.2 um: one mirrored row a side, bit 9 at the axis.
 
 .. figure:: sar_control_layout.png
 

@@ -151,6 +151,15 @@ Power bench run time
      0. In a clean-clone ``bash .ci/run`` it finished in about 35 CPU
      minutes, with 1.16 uW in all and no undecided evaluation.
 
+Power bench over its budget with every block drawn
+   In the clean-clone CI run of commit 7adf127 the power bench took 42.2
+   minutes of wall clock against its budget of 35 (35.8 in the CI run of the
+   previous release), with the CDAC's and the drivers' extractions in place of
+   their schematics. It also started 12 minutes into the run, once one of
+   the six adc runs that signoff starts first had finished, so it set the
+   run's 58 minutes. It is not repaired in this release, and where its time
+   goes with the drawn blocks was not measured.
+
 Undecided evaluations counted past 100 us
    The first full run of the power bench counted 8 of 50 evaluations as
    undecided, every second one from 102.8 us on. The saved waveforms showed

@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it by hand and reported only faults they
 could show. Each finding below was fixed in the plan before the circuits were
 drawn up. The last column names the test or run that covers it in this
-release, or the release that brings it.
+release, or the release that brings it. Unless a row says otherwise, its
+figures come from the clean-clone ``bash .ci/run`` of commit 7adf127, with
+every analog block simulated from its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -87,8 +89,9 @@ release, or the release that brings it.
        folds back.
      - Minor
      - Each input stays within -0.1 to 1.1 V. Codes saturate up to +2 dBFS.
-     - ``make overrange`` (doc/overrange.rst), at fast: at +3 dBFS, with
-       inputs down to -0.21 V, every code matches the model's clipped code.
+     - ``make overrange`` at commit 7adf127 (doc/overrange.rst), at fast:
+       at +3 dBFS, with inputs down to -0.21 V, every code matches the
+       model's clipped code.
        At +6 dBFS, down to -0.50 V, the codes in range between the clipped
        ones are off by up to 58 LSB.
    * - DR10
@@ -120,9 +123,8 @@ A second reading of the plan found one more case.
        0.05 to 0.07 degrees, from the on-resistances of the sample state at
        tt, slow and fast. The adc bench prints the signed errors beside the
        absolute ones (a lag shows as a negative phase error).
-     - ``benches/adc.sp``: phase_error_signed_deg is -0.235 to -0.242 deg
-       at tt, slow and fast, against 0.18 deg of lag through the source and
-       the switch plus the driver delay.
+     - ``benches/adc.sp``: phase_error_signed_deg is -0.271, -0.276 and
+       -0.191 deg at tt, slow and fast, a lag.
 
 Review of the first release
 ---------------------------
@@ -149,6 +151,14 @@ repaired in the second.
        evaluations in every bench that holds the comparator.
      - Rows adc_undecided, adc_undecided_mismatch and droop_undecided at 0,
        and ``make sweep`` (doc/sweeps.rst).
+   * - RV2
+     - The power window was conversions 1 and 2, while the CDAC's switching
+       energy depends on which phase of the carrier is converted, so the
+       figure moved with the excitation's phase.
+     - Minor
+     - The power bench averages over conversions 1 to 4 (rising sample
+       edges 2 to 6 after release), which hold p, -q, -p and q once each.
+     - ``benches/power.sp``, row power (1.40 uW at tt).
    * - RV3
      - At the hold edge both inputs were kicked about 0.55 V down for about
        3 ns while the switches closed (vinn to -0.414 V at tt), which would
@@ -158,8 +168,8 @@ repaired in the second.
        common mode the source holds only through 200 kohm. A 480 fF
        cap_cmim from each input to vss takes it.
      - ``benches/adc.sp`` prints vin_min_mv, the lowest input within 20 ns
-       of any sampling edge (127.7 mV at tt, 124.1 mV at fast, with inputs
-       of about 0.15 V before the edges).
+       of any sampling edge (128.1 mV at tt, 123.8 mV at fast, with
+       inputs of about 0.15 V before the edges).
    * - RV4
      - Droop at fast was 7.1 LSB against the 0.5 LSB stretch limit, from
        the off switch's leakage with an input near 0 V.
@@ -167,15 +177,16 @@ repaired in the second.
      - The off gates are held at a pumped node about 0.2 V below vss in hold
        (attempt 2 of 2; a T-switch was estimated at about 2 LSB and not
        built). The change was reviewed, see below.
-     - Stretch row droop at fast (0.076 LSB), and droop at the crossings
-       (doc/crossings.rst).
+     - Stretch row droop at fast (0.110 LSB), and droop at the
+       crossings (doc/crossings.rst, commit f8286ae, worst 0.232 LSB).
    * - RV5
      - The CDAC strips of 2 to 512 units are 0.75 to 0.88 um wide, under the
        MIM minimum width of 1.14 um.
      - Minor
-     - ``circuits/cdac.spice`` says that each strip is the electrical
-       equivalent of 2^i drawn units, not a drawable device.
-     - The CDAC is not drawn in this release.
+     - ``circuits/cdac.spice`` said that each strip was the electrical
+       equivalent of 2^i drawn units, not a drawable device. The schematic is
+       now one unit a cap_cmim, and the CDAC is drawn.
+     - ``signoff/cdac.toml`` (LVS of 2,048 units, and row bit_weight).
    * - RV6
      - The comparator bench ran in no row.
      - Minor
@@ -217,19 +228,19 @@ specification and the changed plan alone, by hand calculation.
        a hand integration at fast gave 0.17 to 0.30 LSB where the plan said
        under 0.1 LSB.
      - Minor
-     - None in the circuit. The droop bench, which runs a real conversion,
-       gives 0.076 LSB at fast and is run at the crossings.
-     - Stretch row droop, doc/crossings.rst.
+     - None in the circuit. The droop bench runs a real conversion and is
+       run at the crossings.
+     - Stretch row droop (0.110 LSB at fast), doc/crossings.rst.
    * - SR3
      - The clamp releases neg about 1 ns after sampleb, while its time
        constant with the gates' 75 fC is 0.5 to 0.65 ns, so 16 to 22 mV of
        that charge stays on neg and is lost from the kick.
      - Minor
-     - None yet. The simulated kick (-0.19 V at slow, -0.23 V at fast)
-       already includes the residue.
+     - None yet. The kick simulated in the second release's droop runs
+       (-0.19 V at slow, -0.23 V at fast) already includes the residue.
      - Droop bench at fast and at the crossings.
    * - SR4
-     - The clamp's own leakage (about 1.4 nA at fast) is missing from the
+     - The clamp's own leakage (about 1.4 nA at fast, by hand) is missing from the
        budget of neg.
      - Minor
      - The simulations include it. A later layout can halve the clamp.
@@ -240,3 +251,111 @@ specification and the changed plan alone, by hand calculation.
      - Minor
      - The datasheet will state one figure and the range at each supply.
      - The datasheet (not built in this release).
+
+Review of releases 2 and 3
+--------------------------
+
+The second and third releases were read against their runs and the plan
+beyond the specification. These faults were repaired in the fourth, which
+also draws the CDAC and its drivers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV7
+     - The crossings ran on schematics with no wire loads (the crossings
+       configuration had no layout key), so the ss_cold crossing read
+       -166.7 dB of feedthrough where the extracted sampler reads -77.3 dB at
+       slow, and the wiring that once left the switch open at slow could
+       not show.
+     - Serious
+     - The crossings configuration and the converter's both include
+       ``layout/cells.toml``, which gives every drawn block its layout and
+       simulated netlist. ``make sweep`` runs the converter's configuration.
+     - ``make crossings`` at commit f8286ae (doc/crossings.rst): every row
+       met on the four extractions, feedthrough -77.9 dB at ss_cold. A first
+       run at fd00284 found the held-sample bound too tight (RV9).
+   * - RV8
+     - The comparator and jitter decks loaded the plates with ideal 3.7 pF
+       capacitors.
+     - Minor
+     - Both load them with the CDAC's extraction, its bottom plates at the
+       sample-state levels, and the jitter deck with the drivers too.
+     - Row decisions of ``signoff/comparator.toml`` at tt, slow and fast (0
+       failures), and the model bench's jitter estimate (57, 110 and 41 fs at tt, slow
+       and fast).
+   * - RV9
+     - The THD bench scored only the spectrum of the held record, so a
+       switch that never opens still passed.
+     - Serious
+     - The post compares each held sample with the input at its own
+       sampling edge and refuses the record beyond 4 LSB, which the lag and
+       pedestal leave room for at every crossing (3.3 LSB at worst).
+     - Row thd_held_error_lsb at slow (2.06 LSB), the crossings, and
+       ``tests/test_bench.py`` (known pedestals, a switch that never opens,
+       missing and garbled records).
+   * - RV10
+     - sampler_vmax was only printed, and only for the -3 dBFS tissue.
+     - Minor
+     - Rows sampler_vmax (droop bench, full-scale DC of either sign) and
+       sampler_vmax_tissue (adc bench), each at most 1.65 V at every
+       corner, from one shared check (``benches/sampler_vmax.spice``).
+     - Row sampler_vmax: 1.433, 1.484 and 1.544 V at tt, slow and fast
+       (sampler_vmax_tissue 1.425, 1.343 and 1.544 V).
+   * - RV11
+     - The model's droop came from holds with the DAC parked in the sample
+       state, where the off switch sees almost no voltage.
+     - Minor
+     - Each of the five holds of the model's sampler deck runs the
+       successive approximation of its level on the DAC, with real driver
+       edges. At fast the held value now grows (0.21 LSB over a conversion)
+       where it decayed (0.18 LSB), as the droop bench shows too.
+     - The model and agreement rows. The agreement at fast is 0.50 LSB rms.
+       A hand run of the model on the same block figures with the old droop
+       gave the same codes, so the change from 0.71 LSB comes from the
+       drawn CDAC, not from the droop.
+   * - RV12
+     - The sampler's sizing comments gave Ron 216 ohm at slow and about
+       0.1 V of charge sharing, both schematic figures, against 357 ohm
+       with the drivers and a boot 0.17 to 0.22 V under the supply.
+     - Minor
+     - Each comment says what it counts and the run that shows it: the
+       switch alone, extracted, 257 ohm at slow and vin = 1.0 V (a hand
+       run of a 20 uA step into the plate), 357 ohm with the drivers
+       (ron_ohm of the model bench), and 0.16 to 0.18 V of charge sharing
+       at slow, nearly all of the boot's loss (boot_v of the adc bench).
+     - ``circuits/sampler.spice``. boot_v is 0.98, 0.91 and 1.02 V at tt,
+       slow and fast, and ron_ohm 220, 355 and 181 ohm.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PR3
+     - At the smallest pitch TopMetal1 merges into one sheet, so a centre
+       unit of the 32 by 32 grid has no bottom-plate channel that avoids
+       every MIM and TopMetal1.
+     - Serious
+     - Bottom plates are wired on Metal4 tracks directly under other units'
+       Metal5 plates, to Metal3 buses under a vss frame below the grid.
+       Each unit owns a Metal3 shield under two of its slots, so the sheet
+       couples to the bits in proportion, and each bit's systematic error is
+       held to 0.05 LSB (0.18 fF).
+     - Row bit_weight of ``signoff/cdac.toml`` (0.037, 0.034 and 0.040 LSB
+       at tt, slow and fast), rows dnl and inl from the extracted CDAC (0.35
+       and 0.29 LSB),
+       and row top_parasitic (27.1 fF a side at worst).

@@ -13,13 +13,14 @@ PENDING = ROOT / "signoff" / "pending"
 CORNERS = ("tt", "slow", "fast")
 
 SOURCES = {
-    "adc": "transistors, sampler and comparator extracted",
-    "power": "transistors, mapped logic, sampler and comparator extracted",
-    "feedthrough": "sampler extracted, CDAC and comparator load",
-    "thd": "sampler extracted, CDAC load",
-    "droop": "transistors, sampler and comparator extracted",
+    "adc": "transistors, every analog block extracted",
+    "power": "transistors, mapped logic, every analog block extracted",
+    "feedthrough": "extracted sampler, CDAC and drivers, comparator load",
+    "thd": "extracted sampler, CDAC and drivers",
+    "droop": "transistors, every analog block extracted",
+    "top_parasitic": "extracted sampler, CDAC and comparator, .ac",
     "model": "model, parameters from extracted block runs",
-    "linearity": "model, CDAC capacitances from ngspice",
+    "linearity": "model, capacitances of the extracted CDAC",
     "agreement": "model against transistors",
     "logic": "RTL in Icarus",
     "flow": "routed layout, OpenSTA",

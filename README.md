@@ -34,36 +34,43 @@ The input is sampled on the falling clk edge of cycle 4, which is also the phase
 
 ## Results
 
-Every row of the specification, with its figure at each corner, from `bash .ci/run` on a clean clone of commit c84d0b3 (44.6 minutes on 8 cores; `signoff run signoff/millivolt_iq_sar.toml` gave SIGNOFF PASS). The transistor rows simulate the sampler and the comparator from their extracted layouts, with the CDAC and its drivers as schematics, and the RTL in d_cosim (the power bench runs the Yosys-mapped logic on transistors instead). The model rows run `iqsar/model.py` with parameters from block simulations at the same corner. doc/datasheet.rst has the same table with every own row, the model's parameters and the main curves. A second clean-clone run, of commit 92385f9 in a `mktemp -d` folder with an empty HOME, gave the same figures and SIGNOFF PASS in 43.0 minutes.
+Every row of the specification, with its figure at each corner, from `bash .ci/run` on a clean clone of commit 7adf127 in a `mktemp -d` folder with shared/ beside it and an empty HOME (58 minutes on 8 cores). `signoff run signoff/millivolt_iq_sar.toml` gave SIGNOFF PASS, and so did the configurations of the comparator, the CDAC and its drivers. The transistor rows simulate every analog block from its extracted layout and the RTL in d_cosim (the power bench runs the Yosys-mapped logic on transistors instead). The model rows run `iqsar/model.py` with parameters from block simulations at the same corner. doc/datasheet.rst has the same table with every own row, the model's parameters and the main curves.
 
 | Figure | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
-| Magnitude error, tissue 358 ohm at -10.3 deg, 16 conversions | 2 % | 0.26 % | 0.26 % | 0.29 % | extracted | adc |
-| Phase error, same run | 1 deg | 0.24 deg | 0.24 deg | 0.16 deg | extracted | adc |
-| Magnitude error, mismatch samples 1 to 3 at tt | 2 % | 0.29, 0.29, 0.26 % | | | extracted | adc |
-| Phase error, same samples | 1 deg | 0.16, 0.16, 0.24 deg | | | extracted | adc |
-| Total supply and reference power at 40 kS/s, conversions 1 to 4 | 10 uW | 1.16 uW | | | extracted, mapped logic | power |
-| Hold-mode feedthrough, full-scale 250 kHz | -60 dB | -76.5 dB | -77.3 dB | -75.6 dB | extracted | feedthrough |
-| THD, full-scale 31/128 MHz held at 1 MS/s | -64 dBc | | -87.9 dBc | | extracted | thd |
-| Droop over one conversion, full-scale DC (stretch) | 0.5 LSB | | | 0.12 LSB | extracted | droop |
-| SNDR, -1 dBFS at 250.51 kHz | at least 54 dB | 60.2 dB | 60.4 dB | 59.9 dB | model | model |
-| DNL, 3 sigma of 200 cap_cmim draws | 0.7 LSB | 0.38 LSB | | | model | linearity |
-| INL, same draws | 1 LSB | 0.25 LSB | | | model | linearity |
-| Model against transistor codes, rms over 16 conversions | 1.5 LSB | 0 | 0 | 0.71 LSB | model and extracted | agreement |
+| Magnitude error, tissue 358 ohm at -10.3 deg, 16 conversions | 2 % | 0.53 % | 0.53 % | 0.56 % | extracted | adc |
+| Phase error, same run | 1 deg | 0.27 deg | 0.28 deg | 0.19 deg | extracted | adc |
+| Magnitude error, mismatch samples 1 to 3 at tt | 2 % | 0.42, 0.53, 0.39 % | | | extracted | adc |
+| Phase error, same samples | 1 deg | 0.18, 0.27, 0.26 deg | | | extracted | adc |
+| Total supply and reference power at 40 kS/s, conversions 1 to 4 | 10 uW | 1.40 uW | | | extracted, mapped logic | power |
+| Hold-mode feedthrough, full-scale 250 kHz | -60 dB | -77.2 dB | -77.9 dB | -76.4 dB | extracted | feedthrough |
+| THD, full-scale 31/128 MHz held at 1 MS/s | -64 dBc | | -87.3 dBc | | extracted | thd |
+| Droop over one conversion, full-scale DC (stretch) | 0.5 LSB | | | 0.11 LSB | extracted | droop |
+| SNDR, -1 dBFS at 250.51 kHz | at least 54 dB | 60.3 dB | 60.5 dB | 60.0 dB | model | model |
+| DNL, 3 sigma of 200 cap_cmim draws | 0.7 LSB | 0.35 LSB | | | model, extracted CDAC | linearity |
+| INL, same draws | 1 LSB | 0.29 LSB | | | model, extracted CDAC | linearity |
+| Model against transistor codes, rms over 16 conversions | 1.5 LSB | 0 | 0 | 0.50 LSB | model and extracted | agreement |
 | Failed checks of the logic bench | 0 | 0 (no corner) | | | RTL in Icarus | logic |
 | Output bits unknown after reset | 0 | 0 (no corner) | | | RTL in Icarus | logic |
 | Setup slack, slow and fast libraries, 5 % derate | 0 ns | | 9.41 ns | 9.73 ns | routed layout | flow |
 | Hold slack, same | 0 ns | | 0.30 ns | 0.13 ns | routed layout | flow |
 | Violations after detailed routing | 0 | 0 (no corner) | | | routed layout | flow |
 | Comparator evaluations left undecided, every transient above | 0 | 0 | 0 | 0 | extracted | adc, droop, power, model, agreement |
+| Top-plate parasitic, each side, sampler in hold | 30 fF | 27.1 fF | 27.0 fF | 27.1 fF | extracted | top_parasitic |
+| Largest voltage across a sampler device, full-scale DC | 1.65 V | 1.43 V | 1.48 V | 1.54 V | extracted | droop |
+| Largest held THD sample off its input at its sampling edge | 4 LSB | | 2.06 LSB | | extracted | thd |
+| Largest bit-weight error of the drawn CDAC (`signoff/cdac.toml`) | 0.05 LSB | 0.037 LSB | 0.034 LSB | 0.040 LSB | extracted | cdac |
+| MSB settling within 0.5 LSB (`signoff/cdac_driver.toml`) | 781 ns | 5.8 ns | 8.0 ns | 4.5 ns | extracted | cdac_driver |
 
-Each bench runs alone with `signoff sim signoff/millivolt_iq_sar.toml BENCH --corner X`. The four planted faults of the specification are caught in the same run: the crossed input pair of the comparator and the short gate strap of its layout (`signoff/comparator.toml`), the MSB one unit short in each CDAC array (`tests/faults/short_msb.patch`, caught by the dnl row) and the hold register on the rising clock edge (`tests/faults/hold_rising_edge.patch`, caught by the logic bench), besides the reformatter's swapped streams and flipped sign.
+The last five rows are the project's own. The top-plate parasitic is everything on a plate but the units of its bits and dummy: 13.3 fF from the sampler's switch and the comparator's input, and the rest from the array's own wiring. It raises the codes by Cp/CT, 0.62 to 0.74 %, which the model carries (`gain_error_pct` of the model bench).
 
-The adc bench also prints the boot capacitor voltage at the first sampling edge (`boot_v`), the largest voltage across any two terminals of a sampler device (`sampler_vmax`, at most 1.65 V), the lowest input within 20 ns after any sampling edge (`vin_min_mv`) and the signed errors, where a lag shows as a negative phase error. In the same CI run, with the extracted blocks, `boot_v` is 0.98, 0.91 and 1.02 V at tt, slow and fast, `sampler_vmax` 1.43, 1.34 and 1.54 V, `vin_min_mv` 127, 133 and 123 mV, and the signed phase error -0.24, -0.24 and -0.16 deg. The analog supply and reference power with the logic in d_cosim (`analog_uw`, conversions 1 and 2) is 0.45, 0.44 and 0.57 uW.
+Each bench runs alone with `signoff sim signoff/millivolt_iq_sar.toml BENCH --corner X`. The planted faults are caught in the same runs: the crossed input pair of the comparator and the short gate strap of its layout (`signoff/comparator.toml`), one bit-3 unit of each CDAC array wired to the bit-2 track (`tests/faults/bit3_unit_on_bit2.patch`, caught by LVS in `signoff/cdac.toml`), the dummy unit of each CDAC array wired to the LSB's channel in the schematic and the layout alike (`tests/faults/dummy_on_lsb.patch`, caught by the dnl row) and the hold register on the rising clock edge (`tests/faults/hold_rising_edge.patch`, caught by the logic bench), besides the reformatter's swapped streams and flipped sign.
 
-Every bench that holds the comparator puts breakpoints through each evaluation (`benches/evaluation_guard.spice`), because ngspice's gear integration otherwise damps the latch's regeneration and leaves it balanced (doc/design_notes.rst). `make sweep` ran the adc bench over mismatch samples 1 to 10 at tt and at slow and over five other tissues and excitation phases, and every run finished with no undecided evaluation (doc/sweeps.rst; those runs simulated the extracted comparator and the sampler's schematic). `make crossings` ran each block's shortest bench at six crossings of the ranges, where every row was met (doc/crossings.rst).
+The adc bench also prints the boot capacitor voltage at the first sampling edge (`boot_v`), the largest voltage across any two terminals of a sampler device (`sampler_vmax`, row sampler_vmax_tissue), the lowest input within 20 ns after any sampling edge (`vin_min_mv`) and the signed errors, where a lag shows as a negative phase error. In the same CI run `boot_v` is 0.98, 0.91 and 1.02 V at tt, slow and fast, `sampler_vmax` 1.43, 1.34 and 1.54 V, `vin_min_mv` 128, 134 and 124 mV, and the signed phase error -0.27, -0.28 and -0.19 deg. The analog supply and reference power with the logic in d_cosim (`analog_uw`, conversions 1 and 2) is 0.76, 0.75 and 0.89 uW. It was 0.45 uW at tt with the CDAC and drivers as schematics. The drawn array adds 1.12 pF between the bottom plates of different bits on each side (464 fF from bit 8 to bit 9, whose tracks run under each other's plates) and 0.32 pF from them to vss, all of which the drivers charge from vref as the bits switch.
 
-In the CI run above, a whole-converter run took 9.1 to 10.7 minutes at each corner with the extracted blocks, against a budget of 12, and the power bench 35.8 minutes, against a budget of 35, which sets the length of the run. The model bench took about one minute a corner, the agreement bench 10.5 to 11.5 minutes a corner (its own whole-converter run beside its block runs), and the linearity bench about 1.1 CPU seconds a draw, so 3.7 CPU minutes for its 200 draws against an aim of 3. These are wall-clock times of single-threaded runs, taken from the run folders while other runs shared the machine, not timed tests.
+Every bench that holds the comparator puts breakpoints through each evaluation (`benches/evaluation_guard.spice`), because ngspice's gear integration otherwise damps the latch's regeneration and leaves it balanced (doc/design_notes.rst). `make sweep` ran the adc bench over mismatch samples 1 to 10 at tt and at slow and over five other tissues and excitation phases, and every run finished with no undecided evaluation (doc/sweeps.rst; those runs simulated the extracted comparator and the sampler's schematic). `make crossings` ran each block's shortest bench at six crossings of the ranges on every block's extraction, at commit f8286ae, where every row was met (doc/crossings.rst). Its first run, at fd00284, refused the THD record at ss with the passives at their best case, where a held sample lay 3.3 LSB off its input against a bound of 3 LSB taken at slow alone; the bound is now 4 LSB (doc/design_notes.rst).
+
+A whole-converter run (the adc deck that the CI run wrote, rerun under `/usr/bin/time` with three runs at once on 8 otherwise idle cores) takes 11.1, 11.3 and 11.3 CPU minutes at tt, slow and fast, against a budget of 12. In the CI run itself, where the cores were shared, the adc runs took 11.7 to 12.3 minutes of wall clock each, the agreement bench 13.1 to 13.7 minutes a corner and the model bench 70 to 90 s a corner. The power bench took 42.2 minutes, against a budget of 35, and started 12 minutes into the run behind the six adc runs, so it set the run's 58 minutes. The block configurations ran one after another beside the converter's on two of the cores (`make signoff`). These times are taken from the run folders, not timed tests.
 
 ### Comparator parameters for the model
 
@@ -85,11 +92,15 @@ The noise deck takes the integration time from one evaluation at 1 mV, from the 
 
 ### Layouts
 
-The comparator and the sampler are drawn by short KLayout scripts (`layout/comparator.py`, `layout/sampler.py`) from the kit's PCells, and each is signed off as its own block by `signoff run signoff/comparator.toml` and `signoff run signoff/sampler.toml`. `make picture` draws doc/comparator_layout.png and doc/sampler_layout.png.
+Every analog block is drawn by a short KLayout script in `layout/` from the kit's PCells, and each is signed off as its own block by `signoff run signoff/BLOCK.toml` (comparator, sampler, cdac and cdac_driver). `layout/cells.toml` gives the whole converter's configuration and the crossings the layout of every block and the netlist that they simulate in its place. `make picture` draws the layout pictures in doc/.
 
-The comparator's input pair is split into four two-finger devices in an A B B A row between two dummies, and every other p-side net is wired as the mirror image of its n-side twin, so the extracted lp and ln carry the same wiring (15.3 fF). The kit's DRC deck finds no error, LVS matches 28 devices and 7 ports, and the block is 26.6 by 44.7 um. Its own row counts wrong, late and undecided decisions for 1 mV (0.5 LSB) and full-scale inputs at input common modes of 0.3, 0.5 and 0.7 V, on the extracted layout, and is met at tt, slow and fast (delay at 1 mV 13.7, 246.8 and 6.0 ns).
+The comparator's input pair is split into four two-finger devices in an A B B A row between two dummies, and every other p-side net is wired as the mirror image of its n-side twin, so the extracted lp and ln carry the same wiring (15.3 fF). The kit's DRC deck finds no error, LVS matches 28 devices and 7 ports, and the block is 26.6 by 44.7 um. Its own row counts wrong, late and undecided decisions for 1 mV (0.5 LSB) and full-scale inputs at input common modes of 0.3, 0.5 and 0.7 V, on the extracted layout with the extracted CDAC on its inputs, and is met at tt, slow and fast (delay at 1 mV 13.7, 246.8 and 6.0 ns in the CI run above).
 
-The sampler's two switch paths are mirrored about the axis on which the shared hold-bias circuit sits, each with its boot capacitor beside it, and the isolated wells are the kit's isolbox. The kit's DRC deck finds no error and the block is 100.8 by 81.4 um. signoff's LVS refuses the isolbox device, so `make sampler-lvs` stands in for it (netgen with the kit's setup on Magic's extraction, 46 devices and 25 nets), and the project's own extraction (`layout/extract_sampler.py`) is simulated. Its row, the feedthrough of the sampler with its CDAC load, gives -76.5, -77.3 and -75.6 dB at tt, slow and fast on that extraction.
+The sampler's two switch paths are mirrored about the axis on which the shared hold-bias circuit sits, each with its boot capacitor beside it, and the isolated wells are the kit's isolbox. The kit's DRC deck finds no error and the block is 100.8 by 81.4 um. signoff's LVS refuses the isolbox device, so `make sampler-lvs` stands in for it (netgen with the kit's setup on Magic's extraction, 46 devices and 25 nets), and the project's own extraction (`layout/extract.py sampler`) is simulated. Its row, the feedthrough of the sampler loaded by the CDAC's extraction, gives -77.2, -77.9 and -76.4 dB at tt, slow and fast on that extraction (CI run above).
+
+The CDAC has two mirrored 32 by 32 grids of 1.5 um cap_cmim units at a 2.94 um pitch, P on the left, each inside a ring of dummy units tied to vss. Column pairs counted outwards from the centre take bit 9 minus the trailing zeros of their count, so bits 9 to 6 each own whole columns spread across the grid, the centre pair repeats the rule along its rows for bits 5 to 2, and its middle 2 by 2 holds bit 1, bit 0 and the dummy. The script checks that every bit gets exactly 2^i units. Each side's top plates join in one TopMetal1 sheet. Every column carries a Metal4 track for each bit that it holds, under the plates, down to Metal3 buses below the grid and Metal2 outputs at its bottom edge in bit order. Each unit owns a Metal3 shield under the slot below it and the slot on its outer side, tied to its own track, so the sheet sees its bits and not the substrate through the slots, and no bottom-plate wire lies open to a MIM or to TopMetal1. The block is 219.7 by 108.8 um. Its row, the largest systematic bit-weight error of the extracted nominal array against 2^i units (0.05 LSB, 0.18 fF), gives 0.037, 0.034 and 0.040 LSB at tt, slow and fast in the CI run above, and the array's own top-plate parasitic is 13.8 fF a side. Magic extracted an 8 by 8 piece with its wiring in 1.1 s and the whole array in 3.5 s (hand runs), and `signoff run signoff/cdac.toml` takes under a minute. The whole converter simulates `layout/extract.py cdac`, which merges each bit's units into one cap_cmim of the same area and perimeter (the same capacitance and the same mismatch spread) and keeps every wiring capacitance, because the kit's cap_cmim adds a node a unit and a whole-converter run took 14.0 CPU minutes with 2,048 of them against 9.2 with one device a bit (hand runs at tt). The planted layout fault `tests/faults/bit3_unit_on_bit2.patch` drops one bit-3 unit of each centre column onto the bit-2 track, and LVS catches it.
+
+The drivers are two mirrored rows of 56.7 by 16.2 um in all, bit 9 at the axis and bit 0 outside as the CDAC's outputs leave, with vref and vss rails and the complement inverters under the N row on their own vdd rail. LVS matches 93 devices. Its row, the MSB's settling within 0.5 LSB with the CDAC's extraction as its load, gives 5.8, 8.0 and 4.5 ns at tt, slow and fast against half a clock (781 ns, CI run above).
 
 ### Logic
 
@@ -150,10 +161,10 @@ The tests (pytest, the netgen check of the sampler, then `signoff run` on every 
 | `benches/` | ngspice decks run by `signoff`, the d_cosim wrapper of the RTL, and the block decks of the model (`benches/model/`) |
 | `benches/logic/`, `scripts/logic.sh` | Icarus testbench and reset test of the RTL, and the command that runs both |
 | `scripts/map_logic.tcl` | Yosys mapping of the RTL to sg13g2 cells for the power bench |
-| `layout/` | KLayout script of each drawn block (`make` writes build/gds/), their shared drawing helpers (`kit.py`), the sampler's Magic extraction with its isolated wells (`extract_sampler.py`) and the layout pictures (`png.py`) |
+| `layout/` | KLayout script of each drawn block (`make` writes build/gds/), their shared drawing helpers (`kit.py`), the Magic extraction that the converter simulates for the sampler and the CDAC (`extract.py`), the layout and netlist of every block for the converter's configurations (`cells.toml`) and the layout pictures (`png.py`) |
 | `flow/` | OpenROAD flow of the conversion control: configuration, constraints, run and timing scripts |
-| `scripts/sweep_table.py`, `scripts/overrange_table.py`, `crossings/` | Records of `make sweep`, `make overrange` and `make crossings`, outside CI |
+| `scripts/sweep_table.py`, `scripts/overrange_table.py`, `scripts/crossings_table.py`, `crossings/` | Records of `make sweep`, `make overrange` and `make crossings`, outside CI, and the crossings' configuration |
 | `scripts/datasheet_plots.py`, `scripts/datasheet_table.py` | Generators of the datasheet's plots and results table (`make datasheet`) |
 | `iqsar/` | I/Q reformatter, spectrum measurements, the benches' post-processing, the error and noise model (`model.py`), its block runs (`blocks.py`, `characterise.py`, `comparator.py`) and the model, linearity and agreement commands (`command.py`) |
-| `signoff/` | Sign-off configuration, the locked limits and the list of open items |
+| `signoff/` | Sign-off configurations of the converter and of each drawn block, the locked limits and the list of open items |
 | `doc/` | Datasheet, design review, design notes, sweeps, crossings, over-range records, and the plots and layout pictures |

@@ -25,21 +25,10 @@ $(MAPPED): rtl/sar_control.sv scripts/map_logic.tcl
 	mkdir -p $(dir $@)
 	STDLIB=$(STDLIB) OUTPUT=$@ TMPDIR=/tmp yosys -q -c scripts/map_logic.tcl
 
-$(BUILD)/gds/comparator.gds: layout/comparator.py layout/kit.py
+# One KLayout script a drawn block
+$(BUILD)/gds/%.gds: layout/%.py layout/kit.py
 	mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) OUTPUT=$@ $(PYTHON_EXE) layout/comparator.py
-
-$(BUILD)/gds/sampler.gds: layout/sampler.py layout/kit.py
-	mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) OUTPUT=$@ $(PYTHON_EXE) layout/sampler.py
-
-$(BUILD)/gds/cdac_driver.gds: layout/cdac_driver.py layout/kit.py
-	mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) OUTPUT=$@ $(PYTHON_EXE) layout/cdac_driver.py
-
-$(BUILD)/gds/cdac.gds: layout/cdac.py layout/kit.py
-	mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) OUTPUT=$@ $(PYTHON_EXE) layout/cdac.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) OUTPUT=$@ $(PYTHON_EXE) layout/$*.py
 
 # The netlists that the whole converter simulates. Magic cannot extract the
 # sampler's isolbox, and the CDAC's units are merged a bit at a time.

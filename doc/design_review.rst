@@ -314,8 +314,9 @@ also draws the CDAC and its drivers.
      - Minor
      - Each of the five holds of the model's sampler deck runs the
        successive approximation of its level on the DAC, with real driver
-       edges. At fast the held value now grows (0.21 LSB over a conversion)
-       where it decayed (0.18 LSB), as the droop bench shows too.
+       edges. At fast the held value now grows (0.22 LSB over a conversion)
+       where it decayed (0.18 LSB in a hand run of the previous deck), as
+       the droop bench shows too.
      - The model and agreement rows. The agreement at fast is 0.50 LSB rms.
        A hand run of the model on the same block figures with the old droop
        gave the same codes, so the change from 0.71 LSB comes from the

@@ -664,7 +664,10 @@ Whole-converter run time with 2,048 units
    capacitance and the same mismatch spread, and keeps every wiring
    capacitance that Magic extracts. The whole converter simulates that
    netlist, and ``signoff/cdac.toml`` signs off Magic's own extraction with
-   every unit.
+   every unit. The extraction itself is cheap: Magic took 1.1 s and 57 MB
+   for an 8 by 8 piece with its wiring and 3.5 s and 61 MB for the whole
+   array (hand runs), and in the CI run of 7adf127 signoff's LVS and pex of
+   the CDAC took 12 s each.
 
 Drift on the held plates through rshunt
    ``rshunt=1e12`` ties every node to ground, the node inside each unit

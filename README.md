@@ -68,7 +68,7 @@ Each bench runs alone with `signoff sim signoff/millivolt_iq_sar.toml BENCH --co
 
 The adc bench also prints the boot capacitor voltage at the first sampling edge (`boot_v`), the largest voltage across any two terminals of a sampler device (`sampler_vmax`, row sampler_vmax_tissue), the lowest input within 20 ns after any sampling edge (`vin_min_mv`) and the signed errors, where a lag shows as a negative phase error. In the same CI run `boot_v` is 0.98, 0.91 and 1.02 V at tt, slow and fast, `sampler_vmax` 1.43, 1.34 and 1.54 V, `vin_min_mv` 128, 134 and 124 mV, and the signed phase error -0.27, -0.28 and -0.19 deg. The analog supply and reference power with the logic in d_cosim (`analog_uw`, conversions 1 and 2) is 0.76, 0.75 and 0.89 uW. It was 0.45 uW at tt with the CDAC and drivers as schematics. The drawn array adds 1.12 pF between the bottom plates of different bits on each side (464 fF from bit 8 to bit 9, whose tracks run under each other's plates) and 0.32 pF from them to vss, all of which the drivers charge from vref as the bits switch.
 
-Every bench that holds the comparator puts breakpoints through each evaluation (`benches/evaluation_guard.spice`), because ngspice's gear integration otherwise damps the latch's regeneration and leaves it balanced (doc/design_notes.rst). `make sweep` ran the adc bench over mismatch samples 1 to 10 at tt and at slow and over five other tissues and excitation phases, and every run finished with no undecided evaluation (doc/sweeps.rst; those runs simulated the extracted comparator and the sampler's schematic). `make crossings` ran each block's shortest bench at six crossings of the ranges on every block's extraction, at commit f8286ae, where every row was met (doc/crossings.rst). Its first run, at fd00284, refused the THD record at ss with the passives at their best case, where a held sample lay 3.3 LSB off its input against a bound of 3 LSB taken at slow alone; the bound is now 4 LSB (doc/design_notes.rst).
+Every bench that holds the comparator puts breakpoints through each evaluation (`benches/evaluation_guard.spice`), because ngspice's gear integration otherwise damps the latch's regeneration and leaves it balanced (doc/design_notes.rst). `make sweep` ran the adc bench over mismatch samples 1 to 10 at tt and at slow and over five other tissues and excitation phases, at commit cf081ab with every analog block extracted. Every run finished with no undecided evaluation and met the iq rows, with magnitude errors of 0.26 to 0.56 % over the mismatch samples and 0.27 to 0.74 % over the tissues (doc/sweeps.rst). The sweep took 53 minutes on 8 cores. `make crossings` ran each block's shortest bench at six crossings of the ranges on every block's extraction, at commit f8286ae, where every row was met (doc/crossings.rst). Its first run, at fd00284, refused the THD record at ss with the passives at their best case, where a held sample lay 3.3 LSB off its input against a bound of 3 LSB taken at slow alone; the bound is now 4 LSB (doc/design_notes.rst).
 
 A whole-converter run (the adc deck that the CI run wrote, rerun under `/usr/bin/time` with three runs at once on 8 otherwise idle cores) takes 11.1, 11.3 and 11.3 CPU minutes at tt, slow and fast, against a budget of 12. In the CI run itself, where the cores were shared, the adc runs took 11.7 to 12.3 minutes of wall clock each, the agreement bench 13.1 to 13.7 minutes a corner and the model bench 70 to 90 s a corner. The power bench took 42.2 minutes, against a budget of 35, and started 12 minutes into the run behind the six adc runs, so it set the run's 58 minutes. The block configurations ran one after another beside the converter's on two of the cores (`make signoff`). These times are taken from the run folders, not timed tests.
 

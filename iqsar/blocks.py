@@ -43,6 +43,24 @@ def _kit():
     return Path(root) / "ihp-sg13g2"
 
 
+def _without_given_circuits(text, netlist):
+    """The deck without its own schematic of a circuit that the netlist defines.
+
+    signoff drops a deck's copy of a listed cell, so that the drawn core's
+    extraction stands in for circuits/sar_core.spice; a command's decks get
+    the same treatment here."""
+    try:
+        given = Path(netlist).read_text(errors="replace")
+    except FileNotFoundError:
+        raise SimulationError(f"netlist {netlist} is missing") from None
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", given, re.M | re.I)}
+
+    def drop(match):
+        return f"* {match.group(0)} (given by the netlist)" if match.group(1).lower() in defined else match.group(0)
+
+    return re.sub(r"^\.include\s+\$ROOT/circuits/(\w+)\.spice\s*$", drop, text, flags=re.M | re.I)
+
+
 def run_deck(deck, name, header, netlist, folder, timeout=900):
     """Run a block deck with the sign-off header and netlist in its own folder.
 
@@ -57,6 +75,7 @@ def run_deck(deck, name, header, netlist, folder, timeout=900):
     if "$SIGNOFF_HEADER" not in text:
         title, _, rest = text.partition("\n")
         text = f"{title}\n.include $SIGNOFF_HEADER\n.include $SIGNOFF_NETLIST\n{rest}"
+    text = _without_given_circuits(text, netlist)
     text = (text.replace("$SIGNOFF_HEADER", str(header))
                 .replace("$SIGNOFF_NETLIST", str(netlist))
                 .replace("$ROOT", str(ROOT)))

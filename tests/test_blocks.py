@@ -1,0 +1,29 @@
+import pytest
+
+from iqsar.blocks import SimulationError, _without_given_circuits
+
+DECK = """whole converter
+.include $ROOT/circuits/sar_core.spice
+.include $ROOT/benches/evaluation_guard.spice
+xcore a b sar_core
+"""
+
+
+def test_netlist_core_replaces_the_schematic(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".SUBCKT sar_core a b\nC1 a b 1f\n.ends\n.subckt comparator a b\n.ends\n")
+    text = _without_given_circuits(DECK, netlist)
+    assert "\n.include $ROOT/circuits/sar_core.spice" not in text
+    assert "* .include $ROOT/circuits/sar_core.spice (given by the netlist)" in text
+    assert ".include $ROOT/benches/evaluation_guard.spice" in text
+
+
+def test_schematic_kept_without_the_core(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt sampler a b\n.ends\n.subckt sar_core_spare a\n.ends\n")
+    assert _without_given_circuits(DECK, netlist) == DECK
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(SimulationError, match="missing"):
+        _without_given_circuits(DECK, tmp_path / "absent.spice")

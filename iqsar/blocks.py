@@ -44,21 +44,36 @@ def _kit():
 
 
 def _without_given_circuits(text, netlist):
-    """The deck without its own schematic of a circuit that the netlist defines.
+    """The deck with a circuit that the netlist defines taken from the netlist.
 
     signoff drops a deck's copy of a listed cell, so that the drawn core's
-    extraction stands in for circuits/sar_core.spice; a command's decks get
-    the same treatment here."""
+    flat extraction stands in for circuits/sar_core.spice, and names a net
+    below such an instance as the extraction does (xcore.xcomparator.lp
+    becomes xcore.xcomparator_lp). A command's decks get the same treatment
+    here."""
     try:
         given = Path(netlist).read_text(errors="replace")
     except FileNotFoundError:
         raise SimulationError(f"netlist {netlist} is missing") from None
     defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", given, re.M | re.I)}
+    dropped = set()
 
     def drop(match):
-        return f"* {match.group(0)} (given by the netlist)" if match.group(1).lower() in defined else match.group(0)
+        if match.group(1).lower() not in defined:
+            return match.group(0)
+        dropped.add(match.group(1).lower())
+        return f"* {match.group(0)} (given by the netlist)"
 
-    return re.sub(r"^\.include\s+\$ROOT/circuits/(\w+)\.spice\s*$", drop, text, flags=re.M | re.I)
+    text = re.sub(r"^\.include\s+\$ROOT/circuits/(\w+)\.spice\s*$", drop, text, flags=re.M | re.I)
+
+    # INNER NETS OF THE GIVEN INSTANCES
+    cards = re.sub(r"\n\+", " ", text).splitlines()
+    instances = [card.split()[0] for card in cards
+                 if card[:1].lower() == "x" and card.split()[-1].lower() in dropped]
+    for instance in instances:
+        text = re.sub(rf"\b({re.escape(instance)})\.([\w.]+)",
+                      lambda match: f"{match.group(1)}.{match.group(2).replace('.', '_')}", text, flags=re.I)
+    return text
 
 
 def run_deck(deck, name, header, netlist, folder, timeout=900):

@@ -27,3 +27,12 @@ def test_schematic_kept_without_the_core(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(SimulationError, match="missing"):
         _without_given_circuits(DECK, tmp_path / "absent.spice")
+
+
+def test_inner_nets_of_the_given_core_flattened(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt sar_core a b\n.ends\n")
+    deck = DECK.replace("xcore a b sar_core", "xcore a\n+ b sar_core\nxother c d sampler\n")
+    deck += "save v(xcore.xsampler.xp.boot) v(xcore.topp) v(xother.xp.boot)\n"
+    text = _without_given_circuits(deck, netlist)
+    assert "v(xcore.xsampler_xp_boot) v(xcore.topp) v(xother.xp.boot)" in text

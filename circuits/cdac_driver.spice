@@ -6,7 +6,8 @@
 * The tracking current of each bit flows through its driver, and the drop is
 * stored with the charge, as a delay of sum(R C^2)/CT. The upper bits are
 * scaled with their capacitance to hold every branch near 1 ns (ss, 0 C), which
-* gives 0.6 to 0.8 ns of delay (0.05 to 0.07 deg at 250 kHz) over the corners.
+* gives 0.60, 0.75 and 0.98 ns of delay at fast, tt and slow (0.05 to 0.09 deg
+* at 250 kHz, lag_drivers_ns of the model bench on the extracted drivers).
 x9 d9 bp9 bn9 vref vdd vss cdac_bit_driver wp=6u wn=2u ngp=4 ngn=2
 x8 d8 bp8 bn8 vref vdd vss cdac_bit_driver wp=3u wn=1u ngp=2 ngn=1
 x7 d7 bp7 bn7 vref vdd vss cdac_bit_driver wp=1.5u wn=0.5u ngp=1 ngn=1

@@ -58,6 +58,8 @@ class SamplerRun:
     levels: tuple
     pedestal: tuple
     droop: tuple
+    bottom_p: tuple             # R C of each bit's driver, LSB first, from its bottom plate
+    bottom_n: tuple
 
 
 def sampler(header, netlist, folder, name="sampler"):
@@ -65,6 +67,7 @@ def sampler(header, netlist, folder, name="sampler"):
                  "sampler_cinp", "sampler_cinn", "sampler_taup", "sampler_taun"]
     names = [f"{figure}{level}" for figure in per_level for level in range(LEVELS)]
     names += ["sampler_msb_sharep", "sampler_msb_sharen", "sampler_effective_delay"]
+    names += [f"sampler_bottom{side}{bit}" for side in "pn" for bit in range(model.BITS)]
     values = read_scalars(run_deck(DECKS / "sampler.sp", name, header, netlist, folder), names)
 
     def series(figure):
@@ -81,12 +84,17 @@ def sampler(header, netlist, folder, name="sampler"):
         raise BenchError(f"{name} deck: track time constants {constants} s lie outside 0 to 10 ns")
     if not abs(values["sampler_effective_delay"]) < 1e-8:
         raise BenchError(f"{name} deck: effective delay {values['sampler_effective_delay']:g} s is not within 10 ns")
+    bottom = {side: tuple(values[f"sampler_bottom{side}{bit}"] for bit in range(model.BITS)) for side in "pn"}
+    for side, drivers in bottom.items():
+        if not all(0 < value < 1e-8 for value in drivers):
+            raise BenchError(f"{name} deck: driver time constants {drivers} s of side {side} lie outside 0 to 10 ns")
 
     return SamplerRun(
         values["sampler_msb_sharep"], values["sampler_msb_sharen"],
         sum(capacitances) / len(capacitances), sum(constants) / len(constants),
         values["sampler_effective_delay"],
-        tuple(series("sampler_input")), tuple(series("sampler_pedestal")), tuple(series("sampler_droop")))
+        tuple(series("sampler_input")), tuple(series("sampler_pedestal")), tuple(series("sampler_droop")),
+        bottom["p"], bottom["n"])
 
 
 def jitter(header, netlist, folder, name="jitter"):

@@ -20,6 +20,11 @@ ADC_TIMEOUT = 3600
 CONVERSION_HOLD = 10.5 * model.CLOCK_PERIOD     # sampling edge to the DAC's return in cycle 15
 NOISE_SEED = 1
 
+# Nominal tissue of benches/adc.sp (Re, Ri, Cm) and its series resistor on each side
+TISSUE = (560.0, 820.0, 1.5e-9)
+SERIES_OHM = 100.0
+LAG_CARRIERS = {"250khz": reformat.F0, "1mhz": 1e6}
+
 
 def _corner():
     """Reference and temperature of the corner that signoff runs."""
@@ -63,7 +68,7 @@ def model_figures(places):
     sndr = model.sndr_of_codes(codes)
     np.savetxt(Path(places["folder"]) / "sndr_codes.txt", codes, fmt="%d",
                header=f"codes of the model's -1 dBFS tone, {model.SNDR_CYCLES} cycles in {model.SNDR_SAMPLES} conversions")
-    return {
+    figures = {
         "sndr_db": sndr,
         "enob_bits": (sndr - 1.76) / 6.02,
         "sndr_deterministic_db": model.sndr(converter),
@@ -78,13 +83,35 @@ def model_figures(places):
         "input_capacitance_pf": 1e12 * sampler.input_capacitance,
         "track_time_constant_ns": 1e9 * sampler_run.time_constant,
         "ron_ohm": sampler_run.time_constant * 2 / (converter.cdac.plate_p + converter.cdac.plate_n),
-        "effective_delay_ns": 1e9 * sampler.effective_delay,
         "feedthrough_db": 20 * math.log10(sampler.feedthrough),
         "pedestal_max_mv": 1e3 * float(np.max(np.abs(sampler.pedestal))),
         "droop_max_lsb": float(np.max(np.abs(sampler.droop))) * CONVERSION_HOLD / lsb,
         "gain_error_pct": 100 * (2 * vref / float(np.sum(converter.cdac.weights(vref))) * (1 - 2**-model.BITS) - 1),
         "undecided": float(comparator_run.undecided),
     }
+    figures.update(lag_figures(capacitances, sampler_run, converter))
+    return figures
+
+
+def lag_figures(capacitances, sampler_run, converter):
+    """The sampler's lag and the nominal tissue's, term by term, at each carrier (positive: behind)."""
+    cdac, sampler = converter.cdac, converter.sampler
+    switch = sampler_run.time_constant
+    drivers = (model.drivers_lag(capacitances.bits_p, cdac.plate_p, sampler_run.bottom_p)
+               + model.drivers_lag(capacitances.bits_n, cdac.plate_n, sampler_run.bottom_n)) / 2
+    figures = {
+        "effective_delay_ns": -1e9 * sampler.effective_delay,
+        "lag_switch_ns": 1e9 * switch,
+        "lag_drivers_ns": 1e9 * drivers,
+        "lag_aperture_ns": 1e9 * model.aperture_lag(sampler, switch, drivers),
+    }
+    for carrier, frequency in LAG_CARRIERS.items():
+        source = model.tissue_source_impedance(*TISSUE, SERIES_OHM, frequency)
+        budget = model.lag(source, frequency, sampler, switch, drivers)
+        figures[f"lag_source_{carrier}_ns"] = 1e9 * budget.source
+        figures[f"lag_total_{carrier}_ns"] = 1e9 * budget.total
+        figures[f"lag_phase_{carrier}_deg"] = budget.phase
+    return figures
 
 
 # LINEARITY

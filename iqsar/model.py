@@ -150,11 +150,61 @@ class Tone:
         return np.real(phasor * np.exp(2j * math.pi * self.frequency * times))
 
 
+def tissue_source_impedance(re, ri, cm, series_ohm, frequency=reformat.F0):
+    """Zt/2 + Rs, what each input sees of the tissue and its series resistor."""
+    return complex(reformat.tissue_impedance(re, ri, cm, frequency) / 2 + series_ohm)
+
+
 def tissue_tone(re, ri, cm, current_peak, current_phase_deg, series_ohm, frequency=reformat.F0):
     """The tissue driven by i(t) = I0 cos(2 pi f t + phi), seen through a series resistor on each side."""
     tissue = reformat.tissue_impedance(re, ri, cm, frequency)
     current = current_peak * np.exp(1j * math.radians(current_phase_deg))
-    return Tone(frequency, complex(tissue * current), complex(tissue / 2 + series_ohm))
+    return Tone(frequency, complex(tissue * current), tissue_source_impedance(re, ri, cm, series_ohm, frequency))
+
+
+# LAG
+# The held value trails the source by four delays: the source charging the
+# input capacitance, the plate trailing the input node through the switch,
+# the bottom plates trailing their rails through the drivers, and the
+# aperture, the rest of the sampler's effective delay.
+
+def source_lag(source_impedance, input_capacitance):
+    """(Re(Zt)/2 + Rs) Cin, s."""
+    return source_impedance.real * input_capacitance
+
+
+def drivers_lag(bits, plate, driver_time_constants):
+    """sum(R_i C_i^2)/CT, s, with R_i C_i of each bit's driver."""
+    return float(np.dot(bits, driver_time_constants)) / plate
+
+
+@dataclass(frozen=True)
+class Lag:
+    """Delay of the held value behind the source at one carrier, term by term, s."""
+    frequency: float
+    source: float
+    switch: float
+    drivers: float
+    aperture: float
+
+    @property
+    def total(self):
+        return self.source + self.switch + self.drivers + self.aperture
+
+    @property
+    def phase(self):
+        """Degrees behind the source."""
+        return 360 * self.frequency * self.total
+
+
+def aperture_lag(sampler, switch, drivers):
+    """The sampler's lag less its switch and driver terms, s."""
+    return -sampler.effective_delay - switch - drivers
+
+
+def lag(source_impedance, frequency, sampler, switch, drivers):
+    return Lag(frequency, source_lag(source_impedance, sampler.input_capacitance), switch, drivers,
+               aperture_lag(sampler, switch, drivers))
 
 
 # CONVERSION

@@ -115,6 +115,10 @@ xcore vinp vinn sample_in cclk dac0 dac1 dac2 dac3 dac4 dac5 dac6 dac7 dac8 dac9
 
 .control
 save v(srcp) v(srcn) v(vinp) v(vinn) v(xcore.topp) v(xcore.topn) v(xcore.sample) v(vref)
+save v(xcore.bp0) v(xcore.bp1) v(xcore.bp2) v(xcore.bp3) v(xcore.bp4)
++ v(xcore.bp5) v(xcore.bp6) v(xcore.bp7) v(xcore.bp8) v(xcore.bp9)
+save v(xcore.bn0) v(xcore.bn1) v(xcore.bn2) v(xcore.bn3) v(xcore.bn4)
++ v(xcore.bn5) v(xcore.bn6) v(xcore.bn7) v(xcore.bn8) v(xcore.bn9)
 tran 5n 205u 0 100n
 
 let conversion = 0
@@ -126,6 +130,16 @@ repeat 8
 end
 
 * TRACK AND HOLD AT EACH DC LEVEL
+* The step's charge through each bit leaves its bottom plate above the rail
+* by the driver's drop, so the area of that drop over the step is R_i C_i of
+* the bit, averaged over the levels.
+foreach side p n
+  let bit = 0
+  repeat 10
+    let sampler_bottom{$side}$&bit = 0
+    let bit = bit + 1
+  end
+end
 let conversion = 0
 repeat 5
   let t_step = t0 + conversion*period + 200n
@@ -142,6 +156,14 @@ repeat 5
     let sampler_tau{$side}$&conversion = area/(vin_to - vin_from)
     let sampler_vin{$side}$&conversion = vin_to
     print sampler_cin{$side}$&conversion sampler_tau{$side}$&conversion sampler_vin{$side}$&conversion
+    let bit = 0
+    repeat 10
+      meas tran rail find v(xcore.b{$side}$&bit) at=$&t_from
+      let drop = v(xcore.b{$side}$&bit) - rail
+      meas tran drop_area integ drop from=$&t_from to=$&t_to
+      let sampler_bottom{$side}$&bit = sampler_bottom{$side}$&bit + drop_area/(vin_to - vin_from)/5
+      let bit = bit + 1
+    end
   end
   let held = v(xcore.topp) - v(xcore.topn)
   let input = v(srcp) - v(srcn)
@@ -156,6 +178,14 @@ repeat 5
   let sampler_droop$&conversion = (held_end - held_after)/(t_end - t_after)
   print sampler_input$&conversion sampler_pedestal$&conversion sampler_droop$&conversion
   let conversion = conversion + 1
+end
+
+foreach side p n
+  let bit = 0
+  repeat 10
+    print sampler_bottom{$side}$&bit
+    let bit = bit + 1
+  end
 end
 
 * MSB STEP IN HOLD

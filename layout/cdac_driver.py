@@ -133,8 +133,9 @@ def inverter(drawing, x, pmos, nmos, p_strips, n_strips, p_base, n_base, p_heigh
                                             (n_strips, n_base, n_height, n_rail, n_via)):
         for k, (left, right) in enumerate(strips):
             if k % 2 == 0:
-                far = base + height if rail > base else base
-                drawing.rect("Metal1", x + left, far, x + right, rail)
+                # From the strip's middle, because a device narrower than its
+                # contact sits in a wider Activ and its strips stop short of the edge
+                drawing.rect("Metal1", x + left, via, x + right, rail)
             else:
                 # A 0.3 um strip and its via pad fall short of M1.d, so the pad is stretched
                 drawing.via1(x + (left + right) / 2, via)

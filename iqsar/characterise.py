@@ -86,8 +86,8 @@ def sampler(header, netlist, folder, name="sampler"):
         raise BenchError(f"{name} deck: effective delay {values['sampler_effective_delay']:g} s is not within 10 ns")
     bottom = {side: tuple(values[f"sampler_bottom{side}{bit}"] for bit in range(model.BITS)) for side in "pn"}
     for side, drivers in bottom.items():
-        if not all(0 < value < 1e-8 for value in drivers):
-            raise BenchError(f"{name} deck: driver time constants {drivers} s of side {side} lie outside 0 to 10 ns")
+        if not all(0 < value < 5e-8 for value in drivers):
+            raise BenchError(f"{name} deck: driver time constants {drivers} s of side {side} lie outside 0 to 50 ns")
 
     return SamplerRun(
         values["sampler_msb_sharep"], values["sampler_msb_sharen"],

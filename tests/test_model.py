@@ -294,7 +294,7 @@ def test_driver_time_constants_are_read(monkeypatch, tmp_path):
     assert run.bottom_n[9] == pytest.approx(7.2e-10)
 
 
-@pytest.mark.parametrize("value", ["-8e-10", "0", "2e-8"])
+@pytest.mark.parametrize("value", ["-8e-10", "0", "6e-8"])
 def test_driver_time_constant_out_of_range_fails(monkeypatch, tmp_path, value):
     with pytest.raises(BenchError, match="driver time constants"):
         sampler_log(monkeypatch, tmp_path, sampler_bottomp9=value)

@@ -132,7 +132,8 @@ end
 * TRACK AND HOLD AT EACH DC LEVEL
 * The step's charge through each bit leaves its bottom plate above the rail
 * by the driver's drop, so the area of that drop over the step is R_i C_i of
-* the bit, averaged over the levels.
+* the bit, averaged over the levels. The drop is integrated for 300 ns, six
+* time constants of the slowest driver that the model takes (50 ns).
 foreach side p n
   let bit = 0
   repeat 10
@@ -145,6 +146,7 @@ repeat 5
   let t_step = t0 + conversion*period + 200n
   let t_from = t_step - 5n
   let t_to = t_step + 60n
+  let t_settled = t_step + 300n
   foreach side p n
     meas tran vin_from find v(vin{$side}) at=$&t_from
     meas tran vin_to find v(vin{$side}) at=$&t_to
@@ -160,7 +162,7 @@ repeat 5
     repeat 10
       meas tran rail find v(xcore.b{$side}$&bit) at=$&t_from
       let drop = v(xcore.b{$side}$&bit) - rail
-      meas tran drop_area integ drop from=$&t_from to=$&t_to
+      meas tran drop_area integ drop from=$&t_from to=$&t_settled
       let sampler_bottom{$side}$&bit = sampler_bottom{$side}$&bit + drop_area/(vin_to - vin_from)/5
       let bit = bit + 1
     end

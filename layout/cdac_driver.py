@@ -133,8 +133,8 @@ def inverter(drawing, x, pmos, nmos, p_strips, n_strips, p_base, n_base, p_heigh
                                             (n_strips, n_base, n_height, n_rail, n_via)):
         for k, (left, right) in enumerate(strips):
             if k % 2 == 0:
-                # From the strip's middle, because a device narrower than its
-                # contact sits in a wider Activ and its strips stop short of the edge
+                # From the strip's middle: a PCell under 0.3 um wide draws a
+                # taller Activ around its contacts, so its strips miss the edge at base
                 drawing.rect("Metal1", x + left, via, x + right, rail)
             else:
                 # A 0.3 um strip and its via pad fall short of M1.d, so the pad is stretched

@@ -34,6 +34,60 @@ def cdac(header, netlist, folder, name="cdac"):
         values["cdac_totalp"], values["cdac_totaln"])
 
 
+# EDGE UNITS
+# The units on a grid's outer rows and columns have no MIM one pitch away on
+# that side, so they may etch unlike the inner ones. layout/cdac.py writes how
+# many of each bit's units stand there.
+
+EDGE_TABLE = ROOT / "build" / "gds" / "cdac_edges.txt"
+EDGE_HEADER = "side net units edge_units"
+EDGE_NETS = tuple(str(bit) for bit in range(model.BITS)) + ("dummy",)
+
+
+def edge_units(path=EDGE_TABLE):
+    """Edge units of each side, as {side: {net: count}} with nets '0' to '9' and 'dummy'."""
+    path = Path(path)
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except FileNotFoundError:
+        raise BenchError(f"{path} is missing; make writes it with build/gds/cdac.gds") from None
+    if not lines or " ".join(lines[0]) != EDGE_HEADER:
+        raise BenchError(f"{path} does not start with '{EDGE_HEADER}'")
+
+    table = {"p": {}, "n": {}}
+    for fields in lines[1:]:
+        if len(fields) != 4 or fields[0] not in table or fields[1] not in EDGE_NETS:
+            raise BenchError(f"{path}: cannot read the row '{' '.join(fields)}'")
+        side, net, units, edges = fields
+        if net in table[side]:
+            raise BenchError(f"{path}: net {net} of side {side} is listed twice")
+        expected = 1 if net == "dummy" else 2 ** int(net)
+        if not (units.isdigit() and edges.isdigit()) or int(units) != expected or int(edges) > expected:
+            raise BenchError(f"{path}: side {side} net {net} has {units} units and {edges} on the edge, "
+                             f"against {expected} units")
+        table[side][net] = int(edges)
+    for side, nets in table.items():
+        missing = [net for net in EDGE_NETS if net not in nets]
+        if missing:
+            raise BenchError(f"{path}: side {side} has no row for net {', '.join(missing)}")
+    return table
+
+
+def with_edge_error(run, edges, error):
+    """The CDAC run with every edge unit smaller by the fraction error.
+
+    Each bit loses that fraction of its own mean unit for each of its edge
+    units, the dummy that of the mean unit of the side, and each plate the sum."""
+    sides = {}
+    for side in "pn":
+        bits = getattr(run, f"bits_{side}")
+        lost = [error * edges[side][str(bit)] * value / 2**bit for bit, value in enumerate(bits)]
+        dummy = error * edges[side]["dummy"] * sum(bits) / (2**model.BITS - 1)
+        sides[side] = (tuple(value - loss for value, loss in zip(bits, lost)),
+                       getattr(run, f"total_{side}") - sum(lost) - dummy)
+    return Capacitances(sides["p"][0], sides["n"][0], sides["p"][1], sides["n"][1])
+
+
 def mismatch_header(header, folder):
     """The corner's header with the capacitors' mismatch section of the same corner."""
     lines = Path(header).read_text().splitlines()

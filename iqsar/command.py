@@ -19,6 +19,7 @@ ADC_DECK = ROOT / "benches" / "adc.sp"
 ADC_TIMEOUT = 3600
 CONVERSION_HOLD = 10.5 * model.CLOCK_PERIOD     # sampling edge to the DAC's return in cycle 15
 NOISE_SEED = 1
+EDGE_ERROR = 0.005      # assumed etch loss of a unit with no MIM beside it; the kit gives none
 
 
 def _corner():
@@ -91,19 +92,26 @@ def model_figures(places):
 
 def linearity_figures(places):
     vref, _ = _corner()
+    edges = characterise.edge_units()
     capacitances = characterise.cdac(places["header"], places["netlist"], places["folder"])
 
     # The sampler's and comparator's share of each plate scales every weight
     # alike, so it moves neither DNL nor INL and is left out here.
-    cdac = model.Cdac(capacitances.bits_p, capacitances.bits_n, capacitances.total_p, capacitances.total_n)
-    dnl, inl = model.linearity(cdac, vref)
-    table = np.column_stack([np.arange(1, model.CODES - 1), dnl, inl])
-    np.savetxt(Path(places["folder"]) / "linearity.txt", table, fmt=["%d", "%.6f", "%.6f"], header="code dnl_lsb inl_lsb")
+    def linearity(run):
+        return model.linearity(model.Cdac(run.bits_p, run.bits_n, run.total_p, run.total_n), vref)
+
+    dnl, inl = linearity(capacitances)
+    dnl_edge, inl_edge = linearity(characterise.with_edge_error(capacitances, edges, EDGE_ERROR))
+    table = np.column_stack([np.arange(1, model.CODES - 1), dnl, inl, dnl_edge, inl_edge])
+    np.savetxt(Path(places["folder"]) / "linearity.txt", table, fmt=["%d"] + ["%.6f"] * 4,
+               header="code dnl_lsb inl_lsb dnl_edge_lsb inl_edge_lsb")
     return {
         "dnl_max_lsb": float(np.max(np.abs(dnl))),
         "inl_max_lsb": float(np.max(np.abs(inl))),
         "dnl_code": float(np.argmax(np.abs(dnl)) + 1),
         "missing_codes": float(np.count_nonzero(dnl <= -1)),
+        "dnl_edge_max_lsb": float(np.max(np.abs(dnl_edge))),
+        "inl_edge_max_lsb": float(np.max(np.abs(inl_edge))),
     }
 
 

@@ -5,6 +5,7 @@ import os
 from kit import Drawing, failure, load_kit
 
 OUTPUT = os.environ.get("OUTPUT", "build/gds/cdac.gds")
+EDGES = os.path.splitext(OUTPUT)[0] + "_edges.txt"   # read by the linearity bench
 fail = failure("cdac")
 
 UNIT = {"w": "1.5u", "l": "1.5u"}
@@ -74,6 +75,27 @@ def assignment():
     if counts.get("vss", 0) != 1:
         fail(f"the dummy has {counts.get('vss', 0)} units, not 1")
     return grid
+
+
+def edge_units(grid):
+    """Units of each net on the grid's outer rows and columns."""
+    counts = {}
+    for (column, row), net in grid.items():
+        if min(column, row) == 0 or max(column, row) == GRID - 1:
+            counts[net] = counts.get(net, 0) + 1
+    return counts
+
+
+def write_edges(grid):
+    edges = edge_units(grid)
+    rows = ["side net units edge_units"]
+    for side in "pn":
+        for bit in range(10):
+            rows.append(f"{side} {bit} {2 ** bit} {edges.get(bit, 0)}")
+        rows.append(f"{side} dummy 1 {edges.get('vss', 0)}")
+    os.makedirs(os.path.dirname(EDGES) or ".", exist_ok=True)
+    with open(EDGES, "w") as handle:
+        handle.write("\n".join(rows) + "\n")
 
 
 def track_offsets(nets):
@@ -253,6 +275,7 @@ def main():
     draw_side(drawing, grid, "bn", origin)
 
     drawing.write(OUTPUT)
+    write_edges(grid)
 
 
 if __name__ == "__main__":

@@ -17,14 +17,15 @@ RING = 8.0        # unit pitch out to the ring, so the sheet's edges see no vss 
 SIDE_SHEET = 0.24  # sheet beyond the side plates, as over a slot between columns
 END_SHEET = -0.72  # sheet edge at the top and bottom, back over the outer units' own TopMetal1
 WIDE_SPACE = 0.24
-SHIELD_OVERLAP = 0.1  # slot shield under the plates beside its slot
-SHIELD_BELOW = 0.09  # 0.24 um clear of the first bus (M3.e)
+SHIELD_OVERLAP = 0.1  # slot shield under its own plate
+SHIELD_REACH = 0.0    # and up to the edge of the plate across the slot, which is often another bit's
 SHIELD_SPACE = 0.21
 
 WIRE = 0.2
 CUT = 0.19
 END = 0.15        # wire beyond the last via, over the 0.05 um endcap rule
 TRACK_PITCH = 0.42
+TRACK_SPAN = 2.1    # outermost tracks of a shared column, spread apart against their coupling
 TRACK_SHIFT = 0.11  # shared columns, so the slot shield encloses the first track's Via3
 BUS_PITCH = 0.5
 BUS_WIDTH = 0.26
@@ -32,19 +33,42 @@ BUS_TOP = -1.3    # first bus, below the array's bottom plates (-0.6)
 BOTTOM_RING = -7.0
 TOP_EXTENSION = 3.5     # outer plates carried on past the sheet's top and bottom edges
 BOTTOM_EXTENSION = 3.5  # down to the bottom ring's plates, which join the frame
-CENTRE_EXTENSION_BITS = (5, 4)  # owners of the extensions below the two centre columns
+CENTRE_EXTENSION_BITS = (3, 1)  # owners of the extensions below the two centre columns
 
 NETS = ["vss"] + list(range(10))   # buses from the array down; vss is the dummy's net
 
 
 # ASSIGNMENT
-# Column pairs are counted outwards from the grid's centre. Pair k >= 1 takes
-# bit 9 - (trailing zeros of k): odd pairs bit 9, then 8, 7 and 6, each set
-# spread across the grid. The centre pair repeats the rule along its rows for
-# bits 5 to 2, and its middle 2 x 2 holds bit 1 on a diagonal, bit 0 and the
-# dummy. Every set is symmetric about the centre except bit 0 and the dummy.
-def trailing_zeros(value):
-    return (value & -value).bit_length() - 1
+# One string a column pair, counted outwards from the grid's centre, that
+# gives the bits of its units from the bottom row up. Both columns of a pair
+# are alike, so every bit is mirrored about the centre. Like bits stand side
+# by side. A column that holds two bits has the smaller share at the bottom,
+# next to a column of that bit, so that only one track runs under the other
+# bit's plates and only over that share. The centre pair holds bits 5 to 2
+# stacked the same way, and a 2 x 2 at its bottom (x) holds bit 1 on a
+# diagonal, bit 0 and the dummy. The outermost pair, whose units all lie on
+# the edge, is shared out so that every bit holds close to its share of the
+# grid's 124 edge units (124 2^i / 1024), and an etch error of the edge
+# scales every bit alike.
+PAIRS = [
+    "xx223333555555555555444444445555",
+    "88888888888888888888888888888888",
+    "99999999999888888888888888888888",
+    "99999999999999999999999999999999",
+    "99999999999999999999999999999999",
+    "99999999999999999999999999999999",
+    "99999999999999999999999999999999",
+    "99999999999999999999999999999999",
+    "99999777777777777777777777777777",
+    "77777777777777777777777777777777",
+    "88866666666666666666666666666666",
+    "88888888888888888888888888888888",
+    "88888888888888888888888888888888",
+    "99999999999999999999999999999999",
+    "99999999999999999999999999999999",
+    "66677777888888889999999999999999",
+]
+EDGE_SLACK = 2.5   # edge units a bit may hold beyond its share
 
 
 def distance(index):
@@ -52,16 +76,13 @@ def distance(index):
 
 
 def assign(column, row):
-    pair = distance(column)
-    if pair > 0:
-        return 9 - trailing_zeros(pair)
-    rows = distance(row)
-    if rows > 0:
-        return 5 - trailing_zeros(rows)
-    middle = GRID // 2
-    if (column < middle) == (row < middle):
+    bits = PAIRS[distance(column)]
+    if bits[row] != "x":
+        return int(bits[row])
+    inner = column < GRID // 2
+    if inner == (row == bits.index("x")):
         return 1
-    return 0 if column < middle else "vss"
+    return 0 if inner else "vss"
 
 
 def assignment():
@@ -74,6 +95,11 @@ def assignment():
             fail(f"bit {bit} has {counts.get(bit, 0)} units, not {2 ** bit}")
     if counts.get("vss", 0) != 1:
         fail(f"the dummy has {counts.get('vss', 0)} units, not 1")
+    edges = edge_units(grid)
+    for bit in range(10):
+        share = 4 * (GRID - 1) * 2 ** bit / 1024
+        if abs(edges.get(bit, 0) - share) > EDGE_SLACK:
+            fail(f"bit {bit} has {edges.get(bit, 0)} edge units, and its share is {share:g}")
     return grid
 
 
@@ -104,8 +130,9 @@ def track_offsets(nets):
         return {nets[0]: MIM / 2}
     if len(nets) > 6:
         fail(f"a column needs {len(nets)} tracks, and only 6 fit under its plates")
-    first = MIM / 2 - (len(nets) - 1) * TRACK_PITCH / 2 + TRACK_SHIFT
-    return {net: round(first + k * TRACK_PITCH, 3) for k, net in enumerate(nets)}
+    pitch = max(TRACK_PITCH, TRACK_SPAN / (len(nets) - 1))
+    first = MIM / 2 - (len(nets) - 1) * pitch / 2 + TRACK_SHIFT
+    return {net: round(first + k * pitch, 3) for k, net in enumerate(nets)}
 
 
 def net_order(net):
@@ -199,7 +226,7 @@ def draw_side(drawing, grid, prefix, origin):
 
         # Extension below the column, on its owner's track
         if distance(column) > 0:
-            owner = grid[(column, 0)]
+            owner = grid[(column, GRID - 1)]
         else:
             owner = CENTRE_EXTENSION_BITS[column - GRID // 2 + 1]
         drawing.square("Via4", origin + column * PITCH + offsets[owner], -PLATE - gap - 0.3, CUT)
@@ -212,12 +239,12 @@ def draw_side(drawing, grid, prefix, origin):
             net = grid[(column, row)]
             x0, y0 = origin + column * PITCH, row * PITCH
             slot_x, slot_y = x0 + MIM + PLATE, y0 - PLATE
-            outer = slot_x + gap if column == GRID - 1 else slot_x + gap + SHIELD_OVERLAP
-            bottom = slot_y - gap - SHIELD_BELOW
-            drawing.rect("Metal3", x0 - PLATE + SHIELD_OVERLAP + SHIELD_SPACE, bottom,
+            outer = slot_x + gap if column == GRID - 1 else slot_x + gap + SHIELD_REACH
+            bottom = slot_y - gap - SHIELD_REACH
+            drawing.rect("Metal3", x0 - PLATE + SHIELD_REACH + SHIELD_SPACE, bottom,
                          outer, slot_y + SHIELD_OVERLAP)
             drawing.rect("Metal3", slot_x - SHIELD_OVERLAP, bottom, outer,
-                         y0 + PITCH - PLATE - gap - SHIELD_BELOW - SHIELD_SPACE)
+                         y0 + PITCH - PLATE - gap - SHIELD_REACH - SHIELD_SPACE)
             drawing.square("Via3", x0 + offsets[net], slot_y - gap / 2, CUT)
 
     # OUTPUTS

@@ -13,9 +13,9 @@ vtopn topn 0 dc {vref/2} ac 1
 xside_p topp 0 bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bp9 0 0 0 0 0 0 0 0 0 0 0 cdac
 xside_n 0 topn 0 0 0 0 0 0 0 0 0 0 bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 0 cdac
 
-* The dummy's bottom plate is vss, which also holds the ring and every
-* shield, so its own capacitance cannot be read apart. It is taken as one
-* unit, which makes the unit the sum of the bits over 1023.
+* The dummy's bottom plate is vss, which also holds the ring, so its own
+* capacitance cannot be read apart. It is taken as one unit, which makes the
+* unit the sum of the bits over 1023.
 .control
 ac lin 1 250k 250k
 let omega = 2*pi*250e3

@@ -39,17 +39,19 @@ NETS = ["vss"] + list(range(10))   # buses from the array down; vss is the dummy
 
 
 # ASSIGNMENT
-# One string a column pair, counted outwards from the grid's centre, that
-# gives the bits of its units from the bottom row up. Both columns of a pair
-# are alike, so every bit is mirrored about the centre. Like bits stand side
-# by side. A column that holds two bits has the smaller share at the bottom,
-# next to a column of that bit, so that only one track runs under the other
-# bit's plates and only over that share. The centre pair holds bits 5 to 2
-# stacked the same way, and a 2 x 2 at its bottom (x) holds bit 1 on a
-# diagonal, bit 0 and the dummy. The outermost pair, whose units all lie on
-# the edge, is shared out so that every bit holds close to its share of the
-# grid's 124 edge units (124 2^i / 1024), and an etch error of the edge
-# scales every bit alike.
+# One string a column pair, counted outwards from the grid's centre, with
+# the bits of its units from the bottom row up. Both columns of a pair are
+# alike, so every bit is mirrored about the centre. Like bits stand side by
+# side, since every unlike neighbour couples two bottom plates. A column
+# with a second bit has it at the bottom, next to a column of that bit, so
+# that the tracks of the two bits share only that stretch. The centre pair
+# holds bits 5 to 2 and a 2 x 2 (x) with bit 1 on a diagonal, bit 0 and the
+# dummy. A track under another bit's slots takes a little of that unit's
+# top-plate capacitance, so bit 4 sits between the two parts of bit 5 to
+# even out the centre's weights. The outermost pair lies wholly on the edge
+# and is shared out, smallest bit at the bottom, so that every bit holds
+# close to its share of the grid's 124 edge units (124 2^i / 1024) and an
+# etch error of the edge scales every bit alike.
 PAIRS = [
     "xx223333555555555555444444445555",
     "88888888888888888888888888888888",
@@ -68,7 +70,7 @@ PAIRS = [
     "99999999999999999999999999999999",
     "66677777888888889999999999999999",
 ]
-EDGE_SLACK = 2.5   # edge units a bit may hold beyond its share
+EDGE_SLACK = 2.5   # edge units a bit may hold away from its share
 
 
 def distance(index):
@@ -198,9 +200,9 @@ def draw_side(drawing, grid, prefix, origin):
     # Each column's plates go on past the sheet's top and bottom edges, so
     # that the fringe of those edges lands on the bits in proportion. At the
     # top the extension is the top unit's own plate. At the bottom it is a
-    # plate of its own over the tracks, tied to the column's bit. Under the
-    # centre columns it goes to bits 5 and 4, which the tracks crossing the
-    # centre rows' slots leave short.
+    # plate of its own over the tracks, tied to the bit of the column's top
+    # unit. Under the centre columns it goes to bits 3 and 1, which the
+    # tracks crossing their slots leave short.
     for column in range(GRID):
         x0 = origin + column * PITCH
         drawing.rect("Metal5", x0 - PLATE, top - 0.1, x0 + MIM + PLATE, top + TOP_EXTENSION)
@@ -234,7 +236,9 @@ def draw_side(drawing, grid, prefix, origin):
         # SLOT SHIELDS
         # Every unit owns the slot below it and the slot on its outer side,
         # on Metal3 tied to its own track, so the sheet over the slots couples
-        # to the bits alike instead of to the substrate.
+        # to the bits alike instead of to the substrate. A shield ends at the
+        # edge of the plate across its slot, because reaching under that plate
+        # couples two bits wherever they differ.
         for row in range(GRID):
             net = grid[(column, row)]
             x0, y0 = origin + column * PITCH, row * PITCH

@@ -3,8 +3,10 @@ BUILD  := build
 
 COSIM  := $(BUILD)/cosim/sar_control.vvp
 MAPPED := $(BUILD)/logic/sar_control_mapped.spice
-LAYOUTS := $(BUILD)/gds/comparator.gds $(BUILD)/gds/sampler.gds $(BUILD)/gds/cdac.gds \
-    $(BUILD)/gds/cdac_driver.gds $(BUILD)/extract/sampler.spice $(BUILD)/extract/cdac.spice
+BLOCKS := $(BUILD)/gds/comparator.gds $(BUILD)/gds/sampler.gds $(BUILD)/gds/cdac.gds \
+    $(BUILD)/gds/cdac_driver.gds
+LAYOUTS := $(BLOCKS) $(BUILD)/gds/sar_core.gds $(BUILD)/extract/sampler.spice \
+    $(BUILD)/extract/cdac.spice $(BUILD)/extract/sar_core.spice
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= $(PYTHON)
 STDLIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -13,7 +15,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SWEEP  := $(BUILD)/sweep
 JOBS   ?= 4
 
-.PHONY: all test pytest signoff sweep crossings overrange datasheet sampler-lvs picture flow flow-picture clean
+.PHONY: all test pytest signoff sweep crossings overrange datasheet sampler-lvs sar_core-lvs picture flow flow-picture clean
 
 all: $(COSIM) $(MAPPED) $(LAYOUTS)
 
@@ -30,6 +32,9 @@ $(BUILD)/gds/%.gds: layout/%.py layout/kit.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) OUTPUT=$@ $(PYTHON_EXE) layout/$*.py
 
+# The core places the four blocks as they are drawn
+$(BUILD)/gds/sar_core.gds: $(BLOCKS)
+
 # The netlists that the whole converter simulates. Magic cannot extract the
 # sampler's isolbox, and the CDAC's units are merged a bit at a time.
 $(BUILD)/extract/%.spice: $(BUILD)/gds/%.gds layout/extract.py circuits/%.spice
@@ -45,7 +50,21 @@ sampler-lvs: $(BUILD)/extract/sampler.spice
 	    sampler_lvs.out > sampler_lvs.log
 	grep -q 'Circuits match uniquely' $(BUILD)/extract/sampler_lvs.out
 
-picture: $(BUILD)/gds/comparator.gds $(BUILD)/gds/sampler.gds $(BUILD)/gds/cdac.gds $(BUILD)/gds/cdac_driver.gds
+# The same for the whole core, against the schematics of its blocks and the
+# kit's buffer, with the merged CDAC units (layout/lvs_netlists.py)
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+CORE_SCHEMATICS := circuits/sar_core.spice circuits/sampler.spice circuits/cdac.spice \
+    circuits/cdac_driver.spice circuits/comparator.spice $(STDCELL_SPICE)
+sar_core-lvs: $(BUILD)/extract/sar_core.spice layout/lvs_netlists.py
+	rm -f $(BUILD)/extract/sar_core_lvs.out
+	$(PYTHON) layout/lvs_netlists.py $< $(BUILD)/extract/sar_core_devices.spice \
+	    $(BUILD)/extract/sar_core_schematic.spice $(CORE_SCHEMATICS)
+	cd $(BUILD)/extract && netgen -batch lvs "sar_core_devices.spice sar_core" \
+	    "sar_core_schematic.spice sar_core" $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl \
+	    sar_core_lvs.out > sar_core_lvs.log
+	grep -q 'Circuits match uniquely' $(BUILD)/extract/sar_core_lvs.out
+
+picture: $(BLOCKS) $(BUILD)/gds/sar_core.gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) LAYOUT=$(BUILD)/gds/comparator.gds OUTPUT=doc/comparator_layout.png \
 	    $(PYTHON_EXE) layout/png.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) LAYOUT=$(BUILD)/gds/sampler.gds OUTPUT=doc/sampler_layout.png \
@@ -53,6 +72,8 @@ picture: $(BUILD)/gds/comparator.gds $(BUILD)/gds/sampler.gds $(BUILD)/gds/cdac.
 	KLAYOUT_PATH=$(KLAYOUT_PATH) LAYOUT=$(BUILD)/gds/cdac.gds OUTPUT=doc/cdac_layout.png \
 	    $(PYTHON_EXE) layout/png.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) LAYOUT=$(BUILD)/gds/cdac_driver.gds OUTPUT=doc/cdac_driver_layout.png \
+	    $(PYTHON_EXE) layout/png.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) LAYOUT=$(BUILD)/gds/sar_core.gds OUTPUT=doc/sar_core_layout.png \
 	    $(PYTHON_EXE) layout/png.py
 
 # The conversion control through the OpenROAD flow, as signoff runs it
@@ -62,7 +83,7 @@ flow:
 flow-picture: flow
 	bash flow/picture.sh
 
-test: all pytest sampler-lvs signoff
+test: all pytest sampler-lvs sar_core-lvs signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -15,8 +15,6 @@ xbd6 d6 dac6 vdd vss sg13g2_buf_1
 xbd7 d7 dac7 vdd vss sg13g2_buf_1
 xbd8 d8 dac8 vdd vss sg13g2_buf_1
 xbd9 d9 dac9 vdd vss sg13g2_buf_1
-xwsample sample vss cparasitic c=10f                 $ route to both switches, estimate
-xwcclk comp_clk vss cparasitic c=5f
 
 * CONVERTER
 xsampler vinp vinn topp topn sample vdd vss sampler

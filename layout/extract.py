@@ -10,6 +10,7 @@ import tempfile
 RCFILE = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "magic",
                       "ihp-sg13g2.magicrc")
 UNIT_SIDE = 1.5     # um, the CDAC's unit capacitor
+PLATES = ("topp", "topn")
 
 # The layout is flattened first, so that each isolated p-well is its own
 # node under its transistors and not the substrate of a PCell.
@@ -73,12 +74,47 @@ def schematic_ports(block):
     return found.group(1).split()
 
 
-def add_isolboxes(body, layout):
-    """The sampler's isolated wells, which Magic does not extract, from the layout script's list."""
-    isolboxes = os.path.splitext(layout)[0] + "_isolbox.spice"
+def add_isolboxes(body, layout, block):
+    """The sampler's isolated wells, which Magic does not extract, from the layout script's list.
+
+    In the core, each net takes the core's name: a port of the sampler the
+    net it is wired to, an inner net its name under xsampler."""
+    isolboxes = os.path.join(os.path.dirname(layout) or ".", "sampler_isolbox.spice")
     if not os.path.exists(isolboxes):
         fail(f"{isolboxes} is missing")
-    return body + open(isolboxes).read().splitlines()
+    lines = open(isolboxes).read().splitlines()
+    if block == "sampler":
+        return body + lines
+    text = open(os.path.join("circuits", f"{block}.spice")).read().replace("\n+", " ")
+    found = re.search(r"^xsampler (.*) sampler\s*$", text, re.M)
+    if not found:
+        fail(f"circuits/{block}.spice has no xsampler")
+    names = dict(zip(schematic_ports("sampler"), found.group(1).split()))
+    nets = {field for line in body for field in line.split()[1:] if "=" not in field}
+    renamed = []
+    for line in lines:
+        fields = line.split()
+        instance, net, bulk, substrate = fields[:4]
+        wired = [names.get(n, f"xsampler.{n}") for n in (net, bulk, substrate)]
+        missing = [n for n in wired if n not in nets]
+        if missing:
+            fail(f"the core's extraction has no net {missing[0]} for the sampler's {instance}")
+        renamed.append(" ".join([f"Xxsampler_{instance[1:]}"] + wired + fields[4:]))
+    return body + renamed
+
+
+def scaled_wiring(line):
+    """A wiring capacitor scaled by the kit's cap_cpara, as its cparasitic is.
+
+    signoff reads no subcircuit in an extraction ("Xc0 is no kit device,
+    resistor or capacitor"), so the capacitor stays a plain C and the corner
+    comes in through its multiplier, which is cparasitic's own c*cap_cpara."""
+    fields = line.split()
+    if not fields or not fields[0].upper().startswith("C"):
+        return line
+    if len(fields) < 4:
+        fail(f"a capacitor that is not two nets and a value: {line}")
+    return f"{fields[0]} {fields[1]} {fields[2]} {fields[3]} m={{cap_cpara}}"
 
 
 def strip(units):
@@ -89,7 +125,7 @@ def strip(units):
     return length, width
 
 
-def merge_units(body):
+def merge_units(body, block):
     """Each bit's unit capacitors as one cap_cmim of the same area and perimeter.
 
     The kit's cap_cmim is a capacitor behind a 55 mohm resistor, so each unit
@@ -98,7 +134,9 @@ def merge_units(body):
     a bit has the same capacitance (area and perimeter terms) and the same
     mismatch spread (the kit scales it by the square root of the area) as its
     units drawn one by one. Units with both plates on one net (the ring) do
-    nothing and are dropped."""
+    nothing and are dropped. In the core only the array's units, between a
+    top plate and another net, are merged; the sampler's and comparator's
+    own capacitors stay as drawn."""
     groups = {}
     kept = []
     for line in body:
@@ -110,7 +148,11 @@ def merge_units(body):
             continue
         top, bottom = fields[1], fields[2]
         sizes = dict(re.findall(r"\b([lw])=([0-9.]+)u\b", line))
-        if sizes != {"l": str(UNIT_SIDE), "w": str(UNIT_SIDE)}:
+        unit = sizes == {"l": str(UNIT_SIDE), "w": str(UNIT_SIDE)}
+        if block == "sar_core" and not (unit and (top in PLATES or top == bottom)):
+            kept.append(line)
+            continue
+        if not unit:
             fail(f"a cap_cmim that is not a {UNIT_SIDE} um unit: {line}")
         if top != bottom:
             groups[(top, bottom)] = groups.get((top, bottom), 0) + 1
@@ -125,8 +167,8 @@ def merge_units(body):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("sampler", "cdac"):
-        fail("usage: extract.py sampler|cdac, with LAYOUT and OUTPUT set")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("sampler", "cdac", "sar_core"):
+        fail("usage: extract.py sampler|cdac|sar_core, with LAYOUT and OUTPUT set")
     block = sys.argv[1]
     layout = os.environ.get("LAYOUT", f"build/gds/{block}.gds")
     output = os.environ.get("OUTPUT", f"build/extract/{block}.spice")
@@ -136,7 +178,11 @@ def main():
 
     body = magic(block, layout)
     devices = sum(1 for line in body if line.startswith("X"))
-    body = add_isolboxes(body, layout) if block == "sampler" else merge_units(body)
+    if block != "sampler":
+        body = merge_units(body, block)
+    if block != "cdac":
+        body = add_isolboxes(body, layout, block)
+    body = [scaled_wiring(line) for line in body]
     body.append(".ends")
 
     os.makedirs(os.path.dirname(output) or ".", exist_ok=True)

@@ -12,9 +12,19 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+    "Metal1.pin": (8, 2), "Metal1.text": (8, 25), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
+    "Metal3.pin": (30, 2), "Metal3.text": (30, 25), "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
+    "TopMetal1.text": (126, 25),
 }
+
+# Via stacks: each metal's cut to the one above, and a pad of each metal
+# large enough for its cut and for the minimum area of a lone pad
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUTS = {"Metal1": ("Via1", 0.19), "Metal2": ("Via2", 0.19), "Metal3": ("Via3", 0.19),
+        "Metal4": ("Via4", 0.19), "Metal5": ("TopVia1", 0.42), "TopMetal1": ("TopVia2", 0.9)}
+PADS = {"Metal1": 0.4, "Metal2": 0.4, "Metal3": 0.4, "Metal4": 0.4, "Metal5": 0.62,
+        "TopMetal1": 1.9, "TopMetal2": 2.0}
 
 TRACK = 0.29      # Metal2 track and via landing width
 
@@ -130,6 +140,23 @@ class Drawing:
         self.square("Metal4", x, y, TRACK)
         self.square("Via4", x, y, 0.19)
         self.square("Metal5", x, y, TRACK)
+
+    def stack(self, x, y, bottom, top, pads=None):
+        """Cuts and pads from one metal up to another at (x, y); pads overrides some pad sizes."""
+        levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+        sizes = dict(PADS, **(pads or {}))
+        for lower in levels[:-1]:
+            cut, size = CUTS[lower]
+            self.square(cut, x, y, size)
+        for metal in levels:
+            self.square(metal, x, y, sizes[metal])
+
+    def label(self, metal, name, x, y, port=True):
+        """A text on the metal's text layer, and for a port a pin box and text on its pin layer."""
+        self.text(f"{metal}.text", name, x, y)
+        if port:
+            self.square(f"{metal}.pin", x, y, 0.2)
+            self.text(f"{metal}.pin", name, x, y)
 
     def write(self, output):
         """Write the GDS and report its size; a file that cannot be written fails."""

@@ -62,7 +62,9 @@ sar_core-lvs: $(BUILD)/extract/sar_core.spice layout/lvs_netlists.py
 	cd $(BUILD)/extract && netgen -batch lvs "sar_core_devices.spice sar_core" \
 	    "sar_core_schematic.spice sar_core" $(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl \
 	    sar_core_lvs.out > sar_core_lvs.log
-	grep -q 'Circuits match uniquely' $(BUILD)/extract/sar_core_lvs.out
+	@grep -q 'Circuits match uniquely' $(BUILD)/extract/sar_core_lvs.out || \
+	    { echo "sar_core-lvs: the core's layout does not match its schematic ($(BUILD)/extract/sar_core_lvs.out)"; exit 1; }
+	@echo "sar_core-lvs: $$(grep -m1 'Number of devices' $(BUILD)/extract/sar_core_lvs.out | tr -s ' ' | cut -d'|' -f1), match"
 
 picture: $(BLOCKS) $(BUILD)/gds/sar_core.gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) LAYOUT=$(BUILD)/gds/comparator.gds OUTPUT=doc/comparator_layout.png \

@@ -11,6 +11,7 @@ RCFILE = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech",
                       "ihp-sg13g2.magicrc")
 UNIT_SIDE = 1.5     # um, the CDAC's unit capacitor
 PLATES = ("topp", "topn")
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
 # The layout is flattened first, so that each isolated p-well is its own
 # node under its transistors and not the substrate of a PCell.
@@ -117,6 +118,17 @@ def scaled_wiring(line):
     return f"{fields[0]} {fields[1]} {fields[2]} {fields[3]} m={{cap_cpara}}"
 
 
+def post_layout(line):
+    """A transistor with the kit's pre_layout switched off, as signoff's own extractions write it.
+
+    Left at 1, the model adds its own estimate of the gate's overlap and
+    fringe on top of the wiring that Magic extracts."""
+    fields = line.split()
+    if len(fields) > 5 and fields[0].upper().startswith("X") and fields[5] in MOS and "pre_layout" not in line:
+        return f"{line} pre_layout=0"
+    return line
+
+
 def strip(units):
     """Length and width of one cap_cmim with the area and perimeter of units unit squares."""
     root = math.sqrt(max(units * units - units, 0))
@@ -182,7 +194,7 @@ def main():
         body = merge_units(body, block)
     if block != "cdac":
         body = add_isolboxes(body, layout, block)
-    body = [scaled_wiring(line) for line in body]
+    body = [post_layout(scaled_wiring(line)) for line in body]
     body.append(".ends")
 
     os.makedirs(os.path.dirname(output) or ".", exist_ok=True)

@@ -247,9 +247,10 @@ def main():
 
     # TOP PLATES
     # TopMetal2 over the array's vss ring: from the sheet up to the sampler's
-    # plate pin and down to the comparator's input track, each straight and
-    # mirrored. Over the sheet a wire costs nothing, so each leaves it as
-    # close to its far end as it can.
+    # plate pin and down to the end of the comparator's input track, mirrored.
+    # Over the sheet a wire costs nothing, so each leaves it as close to its
+    # far end as it can. The stack stands on the track's end, because a Metal2
+    # extension out between the comparator's vdd tracks cost 1.7 fF more.
     for side, plate, pair_input in ((-1, "topp", "inp"), (1, "topn", "inn")):
         plate_x, plate_y = cdac.pin(plate)
         sheet = cdac.shape_at("TopMetal1", plate_x, plate_y)
@@ -267,16 +268,16 @@ def main():
         track = comparator.shape_at("Metal2", input_x, input_y)
         inner_edge = sheet.right if side < 0 else sheet.left
         drop_x = on_grid(inner_edge + side * SHEET_MARGIN)
-        track_end = track.left if side < 0 else track.right
-        middle_y = on_grid(sum(comparator.pin(name)[1] for name in ("inp", "inn")) / 2)
-        core.wire("Metal2", track_end, input_y, drop_x, input_y, TRACK, touching=[(track_end, input_y)])
-        core.stack(drop_x, input_y, "Metal2", "Metal3", pads={"Metal2": TRACK, "Metal3": TRACK})
-        core.wire("Metal3", drop_x, input_y, drop_x, middle_y, TRACK)
-        core.stack(drop_x, middle_y, "Metal3", "TopMetal2", pads={"Metal3": TRACK})
+        track_end = on_grid((track.left if side < 0 else track.right) - side * 0.15)
+        core.stack(track_end, input_y, "Metal2", "TopMetal2", pads={"Metal2": TRACK})
         exit_y = on_grid(sheet.bottom + SHEET_MARGIN)
         over_sheet(sheet, drop_x, plate)
         drawing.square("TopVia2", drop_x, exit_y, 0.9)
-        core.wire("TopMetal2", drop_x, exit_y, drop_x, middle_y, 2.0)
+        core.wire("TopMetal2", drop_x, exit_y, drop_x, input_y, 2.0)
+        core.wire("TopMetal2", drop_x, input_y, track_end, input_y, 2.0)
+        if side < 0:
+            print(f"topp on TopMetal2: {pin_y - sheet.top:.1f} um from the sheet's edge to the sampler, "
+                  f"{sheet.bottom - input_y + abs(drop_x - track_end):.1f} um to the comparator")
         drawing.label("TopMetal1", plate, plate_x, plate_y, port=False)
 
     # BOTTOM PLATES

@@ -11,7 +11,7 @@ PROPERTIES = os.path.join(os.environ.get("KLAYOUT_PATH", ""), "tech", "sg13g2.ly
 
 # Layers drawn, so the picture shows devices and wiring but no marker layers
 SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (29, 0), (30, 0), (31, 0),
-         (14, 0), (50, 0), (36, 0), (67, 0), (126, 0), (10, 2), (10, 25)}
+         (14, 0), (50, 0), (36, 0), (67, 0), (126, 0), (134, 0), (10, 2), (10, 25)}
 
 if not os.path.exists(LAYOUT):
     sys.exit(f"png: {LAYOUT} is missing, run make first")

@@ -36,7 +36,8 @@ $(BUILD)/gds/%.gds: layout/%.py layout/kit.py
 $(BUILD)/gds/sar_core.gds: $(BLOCKS)
 
 # The netlists that the whole converter simulates. Magic cannot extract the
-# sampler's isolbox, and the CDAC's units are merged a bit at a time.
+# sampler's isolbox, the CDAC's units are merged a bit at a time, and every
+# wiring capacitor follows the kit's cap corner.
 $(BUILD)/extract/%.spice: $(BUILD)/gds/%.gds layout/extract.py circuits/%.spice
 	LAYOUT=$< OUTPUT=$@ $(PYTHON) layout/extract.py $*
 

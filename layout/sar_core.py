@@ -28,6 +28,8 @@ TRUNK_MARGIN = 2.66   # CDAC edge to the vss trunk; vdd runs 2 um further out
 DATA_BUFFERS = [(f"xbd{bit}", f"dac{bit}", f"d{bit}") for bit in range(10)]
 CELL_WIDTH = 1.92     # sg13g2_buf_1, four sites
 SITE = 0.48
+ROW_HEIGHT = 3.78
+RAIL = 0.44
 ON_PIN = {"Metal1": 0.19}  # the via's Metal1 is the kit cell's pin, which encloses it
 SLOTS = {9: 0, 8: -1, 7: 1, 6: -2, 5: 2, 4: -3, 3: 3, 2: -4, 1: 4, 0: -5}  # from the MSB's input outwards
 
@@ -45,8 +47,8 @@ class Block:
     """A cell read from a GDS file into the core, with its ports taken from its labels.
 
     Port labels come out of the copy, so that the core names each joined net
-    once. Other labels stay, prefixed with the instance name as the
-    schematic's hierarchy names them."""
+    once. Other labels are kept for the top cell, prefixed with the instance
+    name as the schematic's hierarchy names them."""
 
     def __init__(self, drawing, path, name, instance=None):
         if not os.path.exists(path):
@@ -387,22 +389,22 @@ def main():
                 core.stack(x, down, "Metal2", "Metal3", pads={"Metal2": 0.29})
                 core.to_trunk("vss", side, "Metal3", x, down)
 
-        # Buffer rails, joined across the gaps of the turned row
-        strap = max(abs(p.box.left) for p in buffers.values() if p.instance != "xbsample") + 1.0
-        strap = on_grid(max(strap, max(p.box.right for p in buffers.values()
-                                       if p.instance != "xbsample") + 1.0))
-        for net, y in (("vss", row_y), ("vdd", row_y + 3.78), ("vdd", row_y - 3.78)):
-            y = on_grid(y)
-            drawing.rect("Metal1", -strap, y - 0.22, strap, y + 0.22)
+    # Buffer rails, joined across the gaps of the turned row
+    rows = [placed.box for name, placed in buffers.items() if name != "xbsample"]
+    strap = on_grid(max(max(-box.left, box.right) for box in rows) + 1.0)
+    for net, y in (("vss", row_y), ("vdd", row_y + ROW_HEIGHT), ("vdd", row_y - ROW_HEIGHT)):
+        y = on_grid(y)
+        drawing.rect("Metal1", -strap, y - RAIL / 2, strap, y + RAIL / 2)
+        for side in (-1, 1):
             end = side * (strap - 0.3)
             core.stack(end, y, "Metal1", "Metal3")
             core.to_trunk(net, side, "Metal3", end, y)
 
     placed = buffers["xbsample"]
-    for net, y in (("vss", placed.trans.disp.y), ("vdd", placed.trans.disp.y + 3.78)):
+    for net, y in (("vss", placed.trans.disp.y), ("vdd", placed.trans.disp.y + ROW_HEIGHT)):
         y = on_grid(y)
         trunk_x = -core.trunk_x[net]
-        core.wire("Metal1", placed.box.left + 0.3, y, trunk_x, y, 0.44, touching=[(placed.box.left + 0.3, y)])
+        core.wire("Metal1", placed.box.left + 0.3, y, trunk_x, y, RAIL, touching=[(placed.box.left + 0.3, y)])
         drawing.stack(trunk_x, y, "Metal1", "Metal4")
         core.tap(net, -1, y)
 

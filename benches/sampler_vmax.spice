@@ -12,37 +12,49 @@
 * Only terminal pairs that hold a bootstrapped node (gate, boot, control), or
 * the well, which dips below vss at the hold edge, can pass vdd. The largest
 * of them over the whole run is kept sample by sample.
+* Each inner net is named in full once: signoff carries a probe into an
+* extracted core only where its path is written out.
+let gate_p = v(xcore.xsampler.xp.gate)
+let boot_p = v(xcore.xsampler.xp.boot)
+let control_p = v(xcore.xsampler.xp.control)
+let well_p = v(xcore.xsampler.xp.well)
+let middle_p = v(xcore.xsampler.xp.middle)
+let gate_n = v(xcore.xsampler.xn.gate)
+let boot_n = v(xcore.xsampler.xn.boot)
+let control_n = v(xcore.xsampler.xn.control)
+let well_n = v(xcore.xsampler.xn.well)
+let middle_n = v(xcore.xsampler.xn.middle)
 let sampler_worst = 0 * time
 foreach side p n
-  let pair = abs(v(xcore.xsampler.x{$side}.gate) - v(xcore.top{$side}))
+  let pair = abs(gate_{$side} - v(xcore.top{$side}))
   let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
-  let pair = abs(v(xcore.xsampler.x{$side}.gate) - v(vin{$side}))
+  let pair = abs(gate_{$side} - v(vin{$side}))
   let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
-  let pair = abs(v(xcore.xsampler.x{$side}.gate) - v(xcore.xsampler.x{$side}.well))
+  let pair = abs(gate_{$side} - well_{$side})
   let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
-  let pair = abs(v(xcore.xsampler.x{$side}.boot) - v(xcore.xsampler.x{$side}.well))
+  let pair = abs(boot_{$side} - well_{$side})
   let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
-  let pair = abs(v(xcore.xsampler.x{$side}.boot) - v(xcore.xsampler.x{$side}.gate))
+  let pair = abs(boot_{$side} - gate_{$side})
   let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
-  let pair = abs(v(xcore.xsampler.x{$side}.boot) - v(vdd))
+  let pair = abs(boot_{$side} - v(vdd))
   let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
-  let pair = abs(v(xcore.xsampler.x{$side}.gate) - v(vdd))
+  let pair = abs(gate_{$side} - v(vdd))
   let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
-  let pair = abs(v(xcore.xsampler.x{$side}.gate) - v(xcore.xsampler.x{$side}.control))
+  let pair = abs(gate_{$side} - control_{$side})
   let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
-  let pair = abs(v(xcore.xsampler.x{$side}.control) - v(xcore.xsampler.x{$side}.boot))
+  let pair = abs(control_{$side} - boot_{$side})
   let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
-  let pair = abs(v(xcore.xsampler.x{$side}.control) - v(xcore.sample))
+  let pair = abs(control_{$side} - v(xcore.sample))
   let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
-  let pair = abs(v(xcore.xsampler.x{$side}.control) - v(xcore.xsampler.x{$side}.well))
+  let pair = abs(control_{$side} - well_{$side})
   let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
-  let pair = abs(v(xcore.xsampler.x{$side}.control) - 0)
+  let pair = abs(control_{$side} - 0)
   let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
-  let pair = abs(v(xcore.xsampler.x{$side}.gate) - v(xcore.xsampler.x{$side}.middle))
+  let pair = abs(gate_{$side} - middle_{$side})
   let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
-  let pair = abs(v(xcore.xsampler.x{$side}.well) - v(vdd))
+  let pair = abs(well_{$side} - v(vdd))
   let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
-  let pair = abs(v(xcore.xsampler.x{$side}.well) - v(xcore.sample))
+  let pair = abs(well_{$side} - v(xcore.sample))
   let sampler_worst = (sampler_worst + pair + abs(sampler_worst - pair)) / 2
 end
 meas tran sampler_vmax max sampler_worst

@@ -79,7 +79,8 @@ def add_isolboxes(body, layout, block):
     """The sampler's isolated wells, which Magic does not extract, from the layout script's list.
 
     In the core, each net takes the core's name: a port of the sampler the
-    net it is wired to, an inner net its name under xsampler."""
+    net it is wired to, an inner net its path under xsampler as the core's
+    labels write it (xp.well becomes xsampler_xp_well)."""
     isolboxes = os.path.join(os.path.dirname(layout) or ".", "sampler_isolbox.spice")
     if not os.path.exists(isolboxes):
         fail(f"{isolboxes} is missing")
@@ -96,7 +97,7 @@ def add_isolboxes(body, layout, block):
     for line in lines:
         fields = line.split()
         instance, net, bulk, substrate = fields[:4]
-        wired = [names.get(n, f"xsampler.{n}") for n in (net, bulk, substrate)]
+        wired = [names.get(n, f"xsampler_{n.replace('.', '_')}") for n in (net, bulk, substrate)]
         missing = [n for n in wired if n not in nets]
         if missing:
             fail(f"the core's extraction has no net {missing[0]} for the sampler's {instance}")

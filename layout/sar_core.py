@@ -47,8 +47,10 @@ class Block:
     """A cell read from a GDS file into the core, with its ports taken from its labels.
 
     Port labels come out of the copy, so that the core names each joined net
-    once. Other labels are kept for the top cell, prefixed with the instance
-    name as the schematic's hierarchy names them."""
+    once. Other labels are kept for the top cell under their path in the
+    schematic, written as signoff names the nets of a flat extraction
+    (xsampler/xp/boot becomes xsampler_xp_boot), which is what it turns a
+    probe such as v(xcore.xsampler.xp.boot) into."""
 
     def __init__(self, drawing, path, name, instance=None):
         if not os.path.exists(path):
@@ -81,7 +83,7 @@ class Block:
             if port and (info.datatype == 2 or not pinned):
                 self.pins.setdefault(text, []).append((info.layer, shape.dtext.x, shape.dtext.y))
             elif not port:
-                self.inner.append((layout.layer(info), f"{instance}.{text}", shape.dtext))
+                self.inner.append((layout.layer(info), f"{instance}_{text.replace('.', '_')}", shape.dtext))
             shape.delete()
 
     def place(self, trans, instance):

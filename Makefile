@@ -148,6 +148,7 @@ datasheet:
 	$(PYTHON) scripts/datasheet_plots.py $(BUILD)/signoff/millivolt_iq_sar doc
 	$(PYTHON) scripts/datasheet_table.py $(BUILD)/signoff/millivolt_iq_sar/spec/values.csv "$(RUN)" \
 	    doc/datasheet_results.rst
+	$(PYTHON) scripts/datasheet_model.py $(BUILD)/signoff/millivolt_iq_sar "$(RUN)" doc/datasheet_model.rst
 
 # Each block's shortest bench at the crossings of the ranges, outside CI
 crossings: all

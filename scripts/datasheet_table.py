@@ -13,15 +13,15 @@ PENDING = ROOT / "signoff" / "pending"
 CORNERS = ("tt", "slow", "fast")
 
 SOURCES = {
-    "adc": "transistors, every analog block extracted",
-    "power": "transistors, mapped logic, every analog block extracted",
+    "adc": "transistors, assembled core extracted",
+    "power": "transistors, mapped logic, assembled core extracted",
     "feedthrough": "extracted sampler, CDAC and drivers, comparator load",
     "thd": "extracted sampler, CDAC and drivers",
-    "droop": "transistors, every analog block extracted",
-    "top_parasitic": "extracted sampler, CDAC and comparator, .ac",
-    "model": "model, parameters from extracted block runs",
+    "droop": "transistors, assembled core extracted",
+    "top_parasitic": "assembled core extracted, .ac",
+    "model": "model, parameters from extracted block runs and the assembled core",
     "linearity": "model, capacitances of the extracted CDAC",
-    "agreement": "model against transistors",
+    "agreement": "model against transistors, assembled core extracted",
     "logic": "RTL in Icarus",
     "flow": "routed layout, OpenSTA",
 }

@@ -703,3 +703,44 @@ Via pads under the minimum area
    0.144 um2 of Metal2 (M1.d, M2.d), and so were the 0.3 um drains with
    their pads. The pads are stretched along their column to 0.29 by 0.36 um
    on Metal1 and 0.29 by 0.52 um on Metal2.
+
+Source metal missed narrow devices
+   With bit 9's inverters cut to a tenth (the planted effective-delay fault)
+   the first patched layout failed LVS ("port vss lacks 2 sg13_lv_nmos
+   source/drain"). Below 0.3 um the kit's PCell draws a 0.3 um tall Activ
+   around the contacts, and the script's source metal, drawn from the
+   device's nominal edge, missed the strip by 0.02 um. The source metal now
+   starts at the middle of the strip. The clean layout is unchanged (XOR of
+   all 16 layers empty) and signoff/cdac_driver.toml still passes.
+
+Assembled core
+--------------
+
+Wiring held at typical in every corner
+   Magic writes wiring as plain capacitors, which the kit's cap corners do
+   not scale, so top_parasitic read 27.1, 27.0 and 27.1 fF at tt, slow and
+   fast. Written as the kit's cparasitic, the project's extractions were
+   refused by signoff's check of a given netlist ("Xc0 is no kit device,
+   resistor or capacitor"), and so was a value of ``{c*cap_cpara}``.
+   ``layout/extract.py`` now writes each wiring capacitor as ``C a b value
+   m={cap_cpara}``, which is cparasitic's own ``c*cap_cpara``. On the
+   separate blocks top_parasitic then read 27.05, 28.46 and 25.65 fF.
+
+Gate overlap counted twice
+   The project's extractions never set ``pre_layout=0`` on their
+   transistors, as signoff's own do, so the kit's model added its own
+   estimate of the gate wiring on top of Magic's. This had been in the
+   sampler's extraction since it was drawn. Every MOS that the project
+   extracts now gets ``pre_layout=0``, which took 0.6 fF off each top plate.
+
+Probes of the flat core
+   With the core listed as one extracted cell, signoff names a net below
+   its instance as the flat netlist does, so ``v(xcore.xcomparator.lp)``
+   became ``v(xcore.xcomparator_lp)``, and the core's script labels the
+   blocks' inner nets that way (``xsampler_xp_boot``). A probe with a loop
+   variable inside its path (``xsampler.x{$side}.gate``) was rewritten only
+   up to the variable and found nothing, so ``benches/sampler_vmax.spice``
+   names each sampler node once in full before its loop. The agreement
+   bench runs the adc deck itself, so ``iqsar/blocks.py`` drops the deck's
+   own schematic of a cell that the netlist defines and renames the probes
+   below its instance in the same way.

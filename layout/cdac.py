@@ -34,6 +34,8 @@ BOTTOM_RING = -7.0
 TOP_EXTENSION = 3.5     # outer plates carried on past the sheet's top and bottom edges
 BOTTOM_EXTENSION = 3.5  # down to the bottom ring's plates, which join the frame
 CENTRE_EXTENSION_BITS = (3, 1)  # owners of the extensions below the two centre columns
+TOP_GAP = (2, 3, 4)     # ring units left out under the top-plate wire to the sampler
+BOTTOM_GAP = (0, 1)     # and under the wire to the comparator, at the sheet's inner corner
 
 NETS = ["vss"] + list(range(10))   # buses from the array down; vss is the dummy's net
 
@@ -169,32 +171,45 @@ def draw_side(drawing, grid, prefix, origin):
     rows = [BOTTOM_RING, BOTTOM_RING / 2] + [r * PITCH for r in range(GRID)]
     rows += [width + k * PITCH for k in range(1, int((RING - MIM - 0.6) / PITCH) + 1)] + [ring_top]
     places = {(x, y) for x in columns for y in (BOTTOM_RING, ring_top)}
+    places -= {(origin + c * PITCH, ring_top) for c in TOP_GAP}
+    places -= {(origin + c * PITCH, BOTTOM_RING) for c in BOTTOM_GAP}
     places |= {(x, y) for x in (low, high) for y in rows}
     for x, y in sorted(places):
         drawing.pcell("cmim", UNIT, x, y)
     outer_left, outer_right = low - PLATE, high + MIM + PLATE
     outer_bottom, outer_top = BOTTOM_RING - PLATE, ring_top + MIM + PLATE
 
+    # Gaps in the bands where the core's top-plate wires cross, from the
+    # plate of the unit before to the plate of the unit after. The frame and
+    # band under the two crossings cost each plate 0.6 fF.
+    top_gap = (origin + (TOP_GAP[0] - 1) * PITCH + MIM + PLATE, origin + (TOP_GAP[-1] + 1) * PITCH - PLATE)
+    bottom_gap = (low + MIM + PLATE, origin + (BOTTOM_GAP[-1] + 1) * PITCH - PLATE)
+
+    def band(layer, y1, y2, gap_x):
+        drawing.rect(layer, outer_left, y1, gap_x[0], y2)
+        drawing.rect(layer, gap_x[1], y1, outer_right, y2)
+
     # Metal5 frame: the bus band below the bottom extensions, then the ring's own plates
     gap = PITCH - MIM - 2 * PLATE
     extension_bottom = -PLATE - gap - BOTTOM_EXTENSION
     frame_top = extension_bottom - WIDE_SPACE
-    drawing.rect("Metal5", outer_left, outer_bottom, outer_right, frame_top)
-    drawing.rect("Metal5", outer_left, ring_top - PLATE, outer_right, outer_top)
+    band("Metal5", outer_bottom, frame_top, bottom_gap)
+    band("Metal5", ring_top - PLATE, outer_top, top_gap)
     drawing.rect("Metal5", outer_left, outer_bottom, low + MIM + PLATE, outer_top)
     drawing.rect("Metal5", high - PLATE, outer_bottom, outer_right, outer_top)
 
     # TopMetal1 bands
-    drawing.rect("TopMetal1", outer_left, outer_bottom, outer_right, BOTTOM_RING + MIM - 0.12)
-    drawing.rect("TopMetal1", outer_left, ring_top + 0.12, outer_right, outer_top)
+    band("TopMetal1", outer_bottom, BOTTOM_RING + MIM - 0.12, bottom_gap)
+    band("TopMetal1", ring_top + 0.12, outer_top, top_gap)
     drawing.rect("TopMetal1", outer_left, outer_bottom, low + MIM - 0.12, outer_top)
     drawing.rect("TopMetal1", high + 0.12, outer_bottom, outer_right, outer_top)
 
     # TopVia1 between ring units ties the ring's top plates to its Metal5
     for c in range(0, GRID - 1, 4):
         x = origin + c * PITCH + MIM + (PITCH - MIM) / 2
-        for y in (BOTTOM_RING, ring_top):
-            drawing.square("TopVia1", x, y + MIM / 2, 0.42)
+        for y, gap_x in ((BOTTOM_RING, bottom_gap), (ring_top, top_gap)):
+            if not gap_x[0] < x < gap_x[1]:
+                drawing.square("TopVia1", x, y + MIM / 2, 0.42)
 
     # EDGE EXTENSIONS
     # Each column's plates go on past the sheet's top and bottom edges, so
@@ -265,18 +280,22 @@ def draw_side(drawing, grid, prefix, origin):
         pins[net] = x
 
     # BUSES
-    # The vss bus runs on under the side frames and drops to the frame at both ends
-    bus_xs["vss"] += [left - 1.0, right + 1.0]
+    # The vss bus runs on under the outer side frame, where it drops to the
+    # frame, and in to the ring's inner column, which the two gaps cut off
+    # from the rest of the ring
+    inner = low + MIM / 2
+    bus_xs["vss"] += [inner, right + 1.0]
     for net in NETS:
         y = bus_y[net]
         x1, x2 = min(bus_xs[net]) - END, max(bus_xs[net]) + END
         if x2 - x1 < 1.0:
             x2 = x1 + 1.0
         drawing.rect("Metal3", x1, y - BUS_WIDTH / 2, x2, y + BUS_WIDTH / 2)
-    for x in (left - 1.0, right + 1.0):
-        drawing.via3(x, bus_y["vss"])
-        drawing.rect("Metal4", x - WIRE / 2, frame_top - 0.4, x + WIRE / 2, bus_y["vss"])
-        drawing.via4(x, frame_top - 0.3)
+    drawing.via3(right + 1.0, bus_y["vss"])
+    drawing.rect("Metal4", right + 1.0 - WIRE / 2, frame_top - 0.4, right + 1.0 + WIRE / 2, bus_y["vss"])
+    drawing.via4(right + 1.0, frame_top - 0.3)
+    drawing.via3(inner, bus_y["vss"])
+    drawing.via4(inner, bus_y["vss"])
 
     # PINS
     for net, x in pins.items():

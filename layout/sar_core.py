@@ -22,6 +22,7 @@ JOG_CLEARANCE = 2.2   # MSB lines outside the comparator's box
 SHEET_MARGIN = 1.0    # TopVia2 centre inside the sheet, over its 0.5 um enclosure
 STUB = 1.32           # sampler plate pin to a spot clear of its Metal3
 TRUNK = 1.0
+ON_VIA = 0.29        # a pad that encloses its via by 0.05 on every side
 TRUNK_MARGIN = 2.66   # CDAC edge to the vss trunk; vdd runs 2 um further out
 
 # The buffers of circuits/sar_core.spice: instance, input net, output net
@@ -41,6 +42,14 @@ def on_grid(value):
 def over_sheet(sheet, x, plate):
     if not sheet.left + SHEET_MARGIN <= x <= sheet.right - SHEET_MARGIN:
         fail(f"the {plate} wire at x = {x:.3f} does not reach the CDAC's sheet")
+
+
+def through_gap(core, plate, x, y1, y2):
+    """A top-plate wire must cross the CDAC's ring where its TopMetal1 band has a gap."""
+    dbu = core.drawing.layout.dbu
+    span = pya.Region(pya.DBox(x - 1.0, y1, x + 1.0, y2).to_itype(dbu))
+    if not (span & core.blocks["TopMetal1"]).is_empty():
+        fail(f"the {plate} wire at x = {x:.3f} crosses the CDAC's ring outside its gap")
 
 
 class Block:
@@ -250,11 +259,16 @@ def main():
                     "vdd": on_grid(cdac.box.right + TRUNK_MARGIN + 2.0)}
 
     # TOP PLATES
-    # TopMetal2 over the array's vss ring: from the sheet up to the sampler's
-    # plate pin and down to the end of the comparator's input track, mirrored.
-    # Over the sheet a wire costs nothing, so each leaves it as close to its
-    # far end as it can. The stack stands on the track's end, because a Metal2
-    # extension out between the comparator's vdd tracks cost 1.7 fF more.
+    # Each plate leaves its sheet on TopMetal2 through a gap in the array's
+    # ring and turns down to Metal5 at the ring's outer edge, up to the
+    # sampler's plate pin and down to the end of the comparator's input
+    # track, mirrored. Over the sheet a wire costs nothing, so each leaves it
+    # as close to its far end as it can. Magic gives 2 um TopMetal2 about
+    # 69 aF/um and 0.2 um Metal5 about 57, nearly all edge fringe. A turn
+    # nearer the sheet costs less but moves the cost onto the bit plates'
+    # extensions, which weights bits 8 and 9. The comparator's stack stands on
+    # its track's end, because a Metal2 extension out between the
+    # comparator's vdd tracks cost 1.7 fF more.
     for side, plate, pair_input in ((-1, "topp", "inp"), (1, "topn", "inn")):
         plate_x, plate_y = cdac.pin(plate)
         sheet = cdac.shape_at("TopMetal1", plate_x, plate_y)
@@ -262,26 +276,36 @@ def main():
         pin_x, pin_y = sampler.pin(plate)
         stub_x = on_grid(pin_x - side * STUB)
         core.wire("Metal2", pin_x, pin_y, stub_x, pin_y, TRACK, touching=[(pin_x, pin_y)])
-        core.stack(stub_x, pin_y, "Metal2", "TopMetal2")
+        core.stack(stub_x, pin_y, "Metal2", "Metal5", pads={"Metal5": ON_VIA})
+        turn_y = on_grid(cdac.box.top)
+        core.wire("Metal5", stub_x, turn_y, stub_x, pin_y)
+        core.stack(stub_x, turn_y, "Metal5", "TopMetal2")
         entry_y = on_grid(sheet.top - SHEET_MARGIN)
         over_sheet(sheet, stub_x, plate)
+        through_gap(core, plate, stub_x, sheet.top, turn_y)
         drawing.square("TopVia2", stub_x, entry_y, 0.9)
-        core.wire("TopMetal2", stub_x, entry_y, stub_x, pin_y, 2.0)
+        core.wire("TopMetal2", stub_x, entry_y, stub_x, turn_y, 2.0)
 
         input_x, input_y = comparator.pin(pair_input)
         track = comparator.shape_at("Metal2", input_x, input_y)
         inner_edge = sheet.right if side < 0 else sheet.left
         drop_x = on_grid(inner_edge + side * SHEET_MARGIN)
         track_end = on_grid((track.left if side < 0 else track.right) - side * 0.15)
-        core.stack(track_end, input_y, "Metal2", "TopMetal2", pads={"Metal2": TRACK})
+        core.stack(track_end, input_y, "Metal2", "Metal5", pads={"Metal2": TRACK, "Metal5": ON_VIA})
+        low_turn_y = on_grid(cdac.box.bottom)
+        core.wire("Metal5", drop_x, input_y, track_end, input_y)
+        core.wire("Metal5", drop_x, low_turn_y, drop_x, input_y)
+        core.stack(drop_x, low_turn_y, "Metal5", "TopMetal2")
         exit_y = on_grid(sheet.bottom + SHEET_MARGIN)
         over_sheet(sheet, drop_x, plate)
+        through_gap(core, plate, drop_x, low_turn_y, sheet.bottom)
         drawing.square("TopVia2", drop_x, exit_y, 0.9)
-        core.wire("TopMetal2", drop_x, exit_y, drop_x, input_y, 2.0)
-        core.wire("TopMetal2", drop_x, input_y, track_end, input_y, 2.0)
+        core.wire("TopMetal2", drop_x, exit_y, drop_x, low_turn_y, 2.0)
         if side < 0:
-            print(f"topp on TopMetal2: {pin_y - sheet.top:.1f} um from the sheet's edge to the sampler, "
-                  f"{sheet.bottom - input_y + abs(drop_x - track_end):.1f} um to the comparator")
+            print(f"topp to the sampler: TopMetal2 {turn_y - sheet.top:.1f} um from the sheet's edge, "
+                  f"Metal5 {pin_y - turn_y:.1f} um, Metal2 {STUB:.2f} um")
+            print(f"topp to the comparator: TopMetal2 {sheet.bottom - low_turn_y:.1f} um from the sheet's edge, "
+                  f"Metal5 {low_turn_y - input_y + abs(drop_x - track_end):.1f} um")
         drawing.label("TopMetal1", plate, plate_x, plate_y, port=False)
 
     # BOTTOM PLATES

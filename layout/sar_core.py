@@ -21,8 +21,8 @@ BUFFER_GAP = 1.5      # driver to the buffer row
 JOG_CLEARANCE = 2.2   # MSB lines outside the comparator's box
 SHEET_MARGIN = 1.0    # TopVia2 centre inside the sheet, over its 0.5 um enclosure
 STUB = 1.32           # sampler plate pin to a spot clear of its Metal3
+ON_VIA = 0.29         # a pad that encloses its via by 0.05 on every side
 TRUNK = 1.0
-ON_VIA = 0.29        # a pad that encloses its via by 0.05 on every side
 TRUNK_MARGIN = 2.66   # CDAC edge to the vss trunk; vdd runs 2 um further out
 
 # The buffers of circuits/sar_core.spice: instance, input net, output net
@@ -266,7 +266,7 @@ def main():
     # as close to its far end as it can. Magic gives 2 um TopMetal2 about
     # 69 aF/um and 0.2 um Metal5 about 57, nearly all edge fringe. A turn
     # nearer the sheet costs less but moves the cost onto the bit plates'
-    # extensions, which weights bits 8 and 9. The comparator's stack stands on
+    # extensions, which adds to the weights of bits 8 and 9. The comparator's stack stands on
     # its track's end, because a Metal2 extension out between the
     # comparator's vdd tracks cost 1.7 fF more.
     for side, plate, pair_input in ((-1, "topp", "inp"), (1, "topn", "inn")):

@@ -65,6 +65,17 @@ def _without_given_circuits(text, netlist):
         return f"* {match.group(0)} (given by the netlist)"
 
     text = re.sub(r"^\.include\s+\$ROOT/circuits/(\w+)\.spice\s*$", drop, text, flags=re.M | re.I)
+    if not dropped:
+        return text
+
+    # The probes in the benches' shared pieces are renamed too
+    def inline(match):
+        piece = ROOT / "benches" / match.group(1)
+        if not piece.is_file():
+            raise SimulationError(f"{piece} is missing")
+        return piece.read_text()
+
+    text = re.sub(r"^\.include\s+\$ROOT/benches/(\S+)\s*$", inline, text, flags=re.M | re.I)
 
     # INNER NETS OF THE GIVEN INSTANCES
     cards = re.sub(r"\n\+", " ", text).splitlines()

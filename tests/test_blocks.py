@@ -15,7 +15,7 @@ def test_netlist_core_replaces_the_schematic(tmp_path):
     text = _without_given_circuits(DECK, netlist)
     assert "\n.include $ROOT/circuits/sar_core.spice" not in text
     assert "* .include $ROOT/circuits/sar_core.spice (given by the netlist)" in text
-    assert ".include $ROOT/benches/evaluation_guard.spice" in text
+    assert ".subckt evaluation_guard" in text
 
 
 def test_schematic_kept_without_the_core(tmp_path):
@@ -36,3 +36,12 @@ def test_inner_nets_of_the_given_core_flattened(tmp_path):
     deck += "save v(xcore.xsampler.xp.boot) v(xcore.topp) v(xother.xp.boot)\n"
     text = _without_given_circuits(deck, netlist)
     assert "v(xcore.xsampler_xp_boot) v(xcore.topp) v(xother.xp.boot)" in text
+
+
+def test_shared_pieces_renamed_with_the_core(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt sar_core a b\n.ends\n")
+    text = _without_given_circuits(DECK + ".include $ROOT/benches/sampler_vmax.spice\n", netlist)
+    assert ".include $ROOT/benches/sampler_vmax.spice" not in text
+    assert "v(xcore.xsampler_xp_boot)" in text
+    assert "xsampler.xp" not in text

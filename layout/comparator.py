@@ -22,11 +22,11 @@ def mirror(spec, name):
 # DEVICES
 # Each row is listed left to right and is symmetric about x = 0. The p side
 # (xp, lp, sn, outn) is on the left and the n side on the right. Each input
-# device (8 um, 4 fingers) is drawn as two 4 um halves of 2 fingers, placed
-# A B B A between dummies, and LVS merges the halves.
-dummy = device("pmos", 2, 0.13, 1, ["vdd", "vdd"], "vdd", "dummy")
-pair_a = device("pmos", 4, 0.13, 2, ["tail", "xp", "tail"], "inp", "xminp")
-pair_b = device("pmos", 4, 0.13, 2, ["tail", "xn", "tail"], "inn", "xminn")
+# device (3 um, 4 fingers) is drawn as two 1.5 um halves of 2 fingers, placed
+# A B B A between dummies of the same finger, and LVS merges the halves.
+dummy = device("pmos", 0.75, 0.13, 1, ["vdd", "vdd"], "vdd", "dummy")
+pair_a = device("pmos", 1.5, 0.13, 2, ["tail", "xp", "tail"], "inp", "xminp")
+pair_b = device("pmos", 1.5, 0.13, 2, ["tail", "xn", "tail"], "inn", "xminn")
 
 latch_p = device("pmos", 1, 0.13, 1, ["xp", "lp"], "ln", "xmlpp")
 latch_n = device("nmos", 0.5, 0.13, 1, ["vss", "lp"], "ln", "xmlnp")
@@ -84,6 +84,7 @@ DRAIN_TRACKS = {
     "N2": ["sn|sp", "outn|outp", "qn|qp", "clkb", "vss"],
 }
 DEVICE_GAP = {"P1": 0.5}
+GATE_PITCH = {"P1": 1.0}   # input tracks 1 um from their vdd shields, about 1.1 fF less on each plate
 MIRROR = {"xp": "xn", "lp": "ln", "sn": "sp", "outn": "outp", "qn": "qp", "inp": "inn"}
 MIRROR.update({n: p for p, n in MIRROR.items()})
 
@@ -157,8 +158,8 @@ def build(drawing):
         gate = GATE_TRACKS[row]
         top_track = y - TRACK / 2
         for k, entry in enumerate(gate):
-            tracks[("G" + row, entry)] = top_track - k * PITCH
-        lowest = top_track - (len(gate) - 1) * PITCH
+            tracks[("G" + row, entry)] = top_track - k * GATE_PITCH.get(row, PITCH)
+        lowest = top_track - (len(gate) - 1) * GATE_PITCH.get(row, PITCH)
         base = lowest - 0.75 - height
         row_y[row] = base
         drain = DRAIN_TRACKS[row]

@@ -70,7 +70,7 @@ ROWS = [
 # mirror images. "a*" tracks of a channel all span the same width, and "a~2"
 # is a second track of a that reaches only its columns.
 GATE_TRACKS = {
-    "P1": ["vdd", "inp*", "vdd~2", "inn*", "vdd~3"],
+    "P1": ["vdd", "inp", "inn"],
     "P2": ["vdd", "ln|lp", "clkb"],
     "P3": ["outp|outn", "sn|sp", "lp|ln", "clk"],
     "N1": ["ln|lp", "clkb"],
@@ -84,7 +84,12 @@ DRAIN_TRACKS = {
     "N2": ["sn|sp", "outn|outp", "qn|qp", "clkb", "vss"],
 }
 DEVICE_GAP = {"P1": 0.5}
-GATE_PITCH = {"P1": 1.0}   # input tracks 1 um from their vdd shields, about 1.1 fF less on each plate
+
+# The input tracks lie 1.5 um apart and from the dummies' vdd track, with no
+# shields. That takes 2 fF off each top plate against vdd shields at 0.55 um
+# and adds 0.05 fF between the plates.
+GATE_PITCH = {"P1": 1.5}
+
 MIRROR = {"xp": "xn", "lp": "ln", "sn": "sp", "outn": "outp", "qn": "qp", "inp": "inn"}
 MIRROR.update({n: p for p, n in MIRROR.items()})
 

@@ -70,7 +70,7 @@ ROWS = [
 # mirror images. "a*" tracks of a channel all span the same width, and "a~2"
 # is a second track of a that reaches only its columns.
 GATE_TRACKS = {
-    "P1": ["vdd", "inp", "inn"],
+    "P1": ["vdd", "inp*", "inn*"],
     "P2": ["vdd", "ln|lp", "clkb"],
     "P3": ["outp|outn", "sn|sp", "lp|ln", "clk"],
     "N1": ["ln|lp", "clkb"],

@@ -86,8 +86,8 @@ DRAIN_TRACKS = {
 DEVICE_GAP = {"P1": 0.5}
 
 # The input tracks lie 1.5 um apart and from the dummies' vdd track, with no
-# shields. That takes 2 fF off each top plate against vdd shields at 0.55 um
-# and adds 0.05 fF between the plates.
+# shields. That takes about 1.8 fF off each top plate against vdd shields at
+# 0.55 um, and adds 0.2 fF between the plates.
 GATE_PITCH = {"P1": 1.5}
 
 MIRROR = {"xp": "xn", "lp": "ln", "sn": "sp", "outn": "outp", "qn": "qp", "inp": "inn"}

@@ -334,6 +334,108 @@ also draws the CDAC and its drivers.
      - ``circuits/sampler.spice``. boot_v is 0.98, 0.91 and 1.02 V at tt,
        slow and fast, and ron_ohm 220, 355 and 181 ohm.
 
+Review of the drawn CDAC and drivers
+------------------------------------
+
+The fourth release was read against its layout scripts, its extraction and
+its runs, and the neighbours of the drawn array were counted with the
+script's own assignment. These faults were repaired in the fifth release,
+which also draws the analog core as one block. Unless a row says otherwise,
+its figures come from «CIRUN».
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV13
+     - The dummy ring stands 8 um out, so the 124 edge units of a grid have
+       no MIM at the array pitch beside them, and 92 of them were bit 9,
+       whose share is 62. An etch error d of the edge units moved the MSB
+       step by about 60 d LSB, which neither the kit's model nor any row
+       could show.
+     - Serious
+     - Every bit gets close to its share of the edge units (PR5). The
+       outermost column pair is mixed, as the centre pair is, so bits 9, 8,
+       7 and 6 hold 64, 32, 16 and 8 of the 124. ``layout/cdac.py`` checks
+       each bit's count against its share and writes the table of edge
+       units that the linearity bench reads.
+     - Own rows dnl_edge and inl_edge, with every edge unit 0.5 % small on
+       top of each of the 200 draws: «DNLEDGE» and «INLEDGE» LSB at 3 sigma.
+       On the old array the same bench gave 0.713 LSB of DNL, over the
+       0.7 LSB limit (hand run of ``signoff sim ... linearity --samples
+       200`` at 8c5da1d).
+   * - RV14
+     - Bit 9 owned every odd column pair, so 960 of the 1024 unlike
+       neighbours of a grid involved it. The extraction held 1.12 pF
+       between the bottom plates of different bits on each side, which the
+       drivers charged from vref at every step.
+     - Serious
+     - Like bits stand side by side in column pairs, still mirrored about
+       the centre, with the edge shares of RV13 chosen in the same order.
+       The Metal3 slot shields no longer reach under the neighbouring
+       plate, and columns with few tracks spread them over 2.1 um.
+     - Own row cdac_coupling of ``signoff/cdac.toml`` (benches/cdac_coupling.sp
+       on the extracted array): «COUPLING» fF a side, 164 fF of it between
+       bits 8 and 9, against 1124.5 fF before (hand run at 8c5da1d). Row
+       bit_weight fell to «BITWEIGHT» LSB.
+   * - RV15
+     - Magic writes wiring as plain capacitors, so the kit's cap corners
+       scaled the units and not the wires, and top_parasitic read 27.1,
+       27.0 and 27.1 fF at tt, slow and fast.
+     - Minor
+     - ``layout/extract.py`` writes every wiring capacitor with
+       ``m={cap_cpara}``, the scaling of the kit's cparasitic, which
+       signoff's check of a given netlist accepts where it refuses
+       cparasitic itself (doc/design_notes.rst). signoff's own
+       extractions, of the comparator and the drivers in their block
+       configurations and the model's block runs, still write plain
+       capacitors held at typical.
+     - Row top_parasitic: «TP» fF at tt, slow and fast on the extracted
+       core, moving with the corner.
+   * - RV16
+     - No row saw the drivers' share of the lag. Bit 9's inverters cut to
+       a tenth in the schematic and the layout alike passed LVS, settled
+       well inside half a clock and moved the 250 kHz phase by about a
+       quarter of a degree, while at 1 MHz they add about 1 degree.
+     - Serious
+     - Own row effective_delay: the model bench's delay of the held value
+       behind the input node, at most 2.5 ns. The sampler deck now also
+       measures each driver's R C from the bottom plates' recovery, so the
+       lag is given term by term (RV17).
+     - Row effective_delay: «EFFDELAY» ns at tt, slow and fast. Fault
+       ``tests/faults/driver_bit9_tenth.patch`` (caught in «CIRUN»); a hand
+       run of the model bench on the patched copy gave 4.65, 6.58 and
+       3.67 ns at 0983177, and signoff/cdac_driver.toml still passed on it.
+   * - RV17
+     - The lag budget for the 1 MHz carrier (2.2 to 3.5 ns) was taken
+       before the array was drawn. The drawn blocks gave 2.8, 3.7 and
+       2.4 ns on the 250 kHz tissue.
+     - Minor
+     - The model bench prints the lag term by term (source and series
+       resistance, switch, drivers, aperture) for the nominal tissue at
+       250 kHz and 1 MHz, and the datasheet gives it at every corner from
+       the assembled core's runs.
+     - doc/datasheet_model.rst, generated from the model bench's logs of
+       «CIRUN». The correction at 1 MHz is not built yet.
+   * - RV18
+     - The README put the 464 fF between bits 8 and 9 down to tracks under
+       each other's plates, though those bits never shared a column;
+       ``benches/cdac.sp`` said the shields were on vss, where each is tied
+       to its own track; ``circuits/cdac_driver.spice`` gave 0.6 to 0.8 ns
+       of driver delay, where its slow resistances give about 1.0 ns.
+     - Minor
+     - Each text corrected. The README gives the new coupling and its
+       cause, ``benches/cdac.sp`` says where the shields are tied, and the
+       driver comment gives 0.60, 0.75 and 0.98 ns at fast, tt and slow
+       (``lag_drivers_ns`` of the model bench at 078edb6, drivers and CDAC
+       extracted).
+     - Reading.
+
 Review of the plan beyond the specification
 -------------------------------------------
 
@@ -360,3 +462,24 @@ Review of the plan beyond the specification
        at tt, slow and fast), rows dnl and inl from the extracted CDAC (0.35
        and 0.29 LSB),
        and row top_parasitic (27.1 fF a side at worst).
+   * - PR5
+     - A dummy ring at the array pitch overruns the top-plate budget and
+       cannot be contacted. vss Metal5 0.24 um from the sheet's edges cost
+       43.8 fF in the first cut of the array, and TopMetal1 must stand
+       1.64 um from the sheet (TM1.b), which needs a pitch of at least
+       3.68 um.
+     - Serious
+     - The edge error is made a gain error rather than DNL: every bit gets
+       close to its share of the edge units (RV13), and the ring stays
+       8 um out.
+     - Rows dnl_edge, bit_weight and top_parasitic (RV13 to RV15), DRC and
+       LVS of ``signoff/cdac.toml``.
+   * - PR9
+     - About 300 fF of the bottom-plate coupling lies inside and beside the
+       centre pair in any order, so 0.6 pF a side needs at most five unlike
+       boundaries a half.
+     - Minor
+     - The order was chosen with the edge shares of PR5, and the shields'
+       reach under the neighbouring plates was cut (RV14). The 1 MHz record
+       length belongs to the carriers, which are not built yet.
+     - Row cdac_coupling («COUPLING» fF a side).

@@ -3,19 +3,24 @@
 millivolt-iq-sar is a 10-bit, 40 kS/s differential SAR ADC in IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, 0 to 70 C) that samples a 250 kHz bioimpedance carrier directly, with no mixer in front. It samples every T = 25 us, so the carrier advances 6.25 cycles, or 90 degrees, from one sample to the next. Conversion n then holds p, -q, -p, q in turn, and one sampler and one converter return both I and Q with the same gain and the same delay. The subharmonic sampling argument follows G. Avitabile, A. Cidronali and G. Manes, "S-band digital downconverter for radar applications based on a GaAs MMIC fast sample-and-hold", IEE Proceedings: Circuits, Devices and Systems, vol. 143, 1996, section 2.
 
 ```
-            tissue model (bench)                      vref 1.0 V (bench)
-  I_exc ->  [Re || (Ri + Cm)]  -100R-+                       |
-                                     | vinp     +---------------------+
-                          +----------v-+  topp  |   cdac_driver       |
-                          |  sampler   |------->|   30 inverters      |
-                          | bootstrap  |  topn  |   on vref           |
-                          | NMOS x2    |------->+---------^-----------+
-                          +-----^------+    |          bp/bn[9:0]
-                                | sample    v              |
-  clk 640 kHz (bench) ---> sar_control <-- comparator     cdac 2 x (512..1 + 1) Cu
-                          (RTL)   comp_clk  StrongARM     top plates = topp, topn
-                          code[9:0], valid, phase[1:0] ---> iqsar reformatter (Python)
+            tissue model (bench)                        vref 1.0 V (bench)
+  I_exc ->  [Re || (Ri + Cm)]  -100R-+                         |
+                   +-----------------|----- sar_core, drawn and extracted as one ---+
+                   |                 | vinp     +---------------------+              |
+                   |      +----------v-+  topp  |   cdac_driver       |              |
+                   |      |  sampler   |------->|   30 inverters      |              |
+                   |      | bootstrap  |  topn  |   on vref           |              |
+                   |      | NMOS x2    |------->+---------^-----------+              |
+                   |      +-----^------+    |          bp/bn[9:0]                    |
+                   |            | sample    v              |                         |
+                   |     14 x sg13g2_buf_1  comparator     cdac 2 x (512..1 + 1) Cu  |
+                   |            ^           StrongARM      top plates = topp, topn   |
+                   +------------|----------------------------------------------------+
+  clk 640 kHz (bench) ---> sar_control (RTL): drives sample, comp_clk and dac[9:0], reads comp_p, comp_n
+                           code[9:0], valid, phase[1:0] ---> iqsar reformatter (Python)
 ```
+
+The four analog blocks and the kit's buffers that face the logic form `sar_core`, which is drawn as one block (`layout/sar_core.py`). Every bench that holds the whole core (adc, power, droop, agreement and the model's sampler runs) simulates the flat extraction of that drawn core, wires between the blocks included. The block benches (feedthrough, thd, the model's other block runs and each block's own configuration) simulate each block's own extraction.
 
 ## Interface
 

@@ -300,7 +300,11 @@ Too noisy in the first cut
 
 Slow decisions at slow
    At 1.08 V and cm 0.7 V the PMOS pair is subthreshold, and a 2 um pair took
-   about 400 ns at 1 mV. An 8 um pair (ng = 4) takes 169 ns with 7 fF of input.
+   about 400 ns at 1 mV. An 8 um pair (ng = 4) took 169 ns with 7 fF of
+   input. The pair is now 3 um (ng = 4) for the drawn core's top-plate
+   budget (see Assembled core), which takes 582 ns at 1 mV and cm 0.7 V at
+   slow on the extracted comparator, inside the 776 ns that the comparator
+   bench allows, with 2.5 fF of gate on each plate in reset.
 
 SR latch polarity
    The draft latched outp from the wrong side. It now sets outp from ln, so
@@ -744,3 +748,50 @@ Probes of the flat core
    bench runs the adc deck itself, so ``iqsar/blocks.py`` drops the deck's
    own schematic of a cell that the netlist defines and renames the probes
    below its instance in the same way.
+
+Top-plate parasitic over budget in the first core
+   The first drawn core read 32.8, 35.2 and 30.5 fF a side at tt, slow and
+   fast against 30 fF. At tt the array's wiring gave 13.7 fF, the sampler
+   4.0, the comparator 8.8 and the TopMetal2 wires between the blocks 6.4,
+   at 90 to 150 aF/um with their via stacks. In the kit's Magic rules a
+   wire's cost is almost all edge fringe, about 30 aF/um an edge on every
+   level, so a narrower wire barely helps. Three steps closed it, each
+   measured on the extracted core (``signoff sim signoff/sar_core.toml
+   top_parasitic``):
+
+   - The wires leave the sheet on TopMetal2, cross the ring through gaps
+     left in its vss bands, and turn down to 0.2 um Metal5 at the array's
+     edge: 5.0 fF of wires, 31.35, 33.57 and 29.12 fF. Turning nearer the
+     bit extensions saved 0.3 fF more but moved it onto bits 8 and 9, and
+     wider gaps saved 0.1 fF for four more missing ring units, so both were
+     rejected.
+   - The comparator's input pair went from 8 to 3 um, 0.83 fF of gate a um
+     in reset (a 4 um pair, rejected, gave 31.16 fF at slow), and its input
+     tracks lost the vdd shields that stood 0.26 um away, which cut its
+     input wiring from about 3 to 1.3 fF: 27.52, 29.76 and 25.28 fF on the
+     first wires.
+   - Both together: 26.1, 28.2 and 24.0 fF at 7c67f02.
+
+Ring centre left floating
+   The first gaps in the ring cut its inner columns and the top band between
+   the gaps off from vss. The core then read a false 31.10 fF, because the
+   floating metal sits in series, and the CDAC bench stopped with "bit 0 of
+   side n is more than 10 % off its weight". The vss bus now also drops onto
+   the ring's inner column through a Via3 and Via4 stack.
+
+TopMetal2 drops too close
+   With the comparator's inn track shorter than inp, the core's two
+   TopMetal2 drops to them stood 2.0 um apart at one corner, which failed
+   TM2.b. The two input tracks are drawn with equal spans.
+
+CDAC orders that moved the bit weights
+   Two orders of the column pairs cut the coupling but failed bit_weight. A
+   Metal4 track that runs under another bit's plates takes about 0.9 fF for
+   each unit that it passes, half of it to the neighbouring track. With
+   each bit's second column mirrored top to bottom the array read 801 fF of
+   coupling and 0.072 LSB. With the second bits at the bottom of their
+   columns and bit 5 stacked above bit 4 in the centre pair, 533 fF but
+   0.077 to 0.091 LSB, because a track under another bit's slots takes part
+   of that unit's top-plate capacitance. The array as drawn splits bit 5
+   around bit 4 and gives the extensions under the two centre columns to
+   bits 3 and 1: 560 fF and 0.014 LSB.

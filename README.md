@@ -97,15 +97,17 @@ The noise deck takes the integration time from one evaluation at 1 mV, from the 
 
 ### Layouts
 
-Every analog block is drawn by a short KLayout script in `layout/` from the kit's PCells, and each is signed off as its own block by `signoff run signoff/BLOCK.toml` (comparator, sampler, cdac and cdac_driver). `layout/cells.toml` gives the whole converter's configuration and the crossings the layout of every block and the netlist that they simulate in its place. `make picture` draws the layout pictures in doc/.
+Every analog block is drawn by a short KLayout script in `layout/` from the kit's PCells, and each is signed off as its own block by `signoff run signoff/BLOCK.toml` (comparator, sampler, cdac and cdac_driver). The analog core is drawn as one more block from their layouts (`layout/sar_core.py`, `signoff/sar_core.toml`). `layout/cells.toml` gives the whole converter's configuration and the crossings the layout of every block and the netlist that they simulate in its place. `make picture` draws the layout pictures in doc/.
 
-The comparator's input pair is split into four two-finger devices in an A B B A row between two dummies, and every other p-side net is wired as the mirror image of its n-side twin, so the extracted lp and ln carry the same wiring (15.3 fF). The kit's DRC deck finds no error, LVS matches 28 devices and 7 ports, and the block is 26.6 by 44.7 um. Its own row counts wrong, late and undecided decisions for 1 mV (0.5 LSB) and full-scale inputs at input common modes of 0.3, 0.5 and 0.7 V, on the extracted layout with the extracted CDAC on its inputs, and is met at tt, slow and fast (delay at 1 mV 13.7, 246.8 and 6.0 ns in the CI run above).
+The comparator's input pair is split into four two-finger devices of 1.5 um in an A B B A row between two dummies, and every other p-side net is wired as the mirror image of its n-side twin. The pair is 3 um (it was 8 um until the core was drawn), so each plate sees 2.5 fF of its gate in reset, and the input tracks stand 1.5 um apart with no shield between them. The kit's DRC deck finds no error, LVS matches 28 devices and 7 ports, and the block is 26.6 by 44.2 um. Its own row counts wrong, late and undecided decisions for 1 mV (0.5 LSB) and full-scale inputs at input common modes of 0.3, 0.5 and 0.7 V, on the extracted layout with the extracted CDAC on its inputs, and is met at tt, slow and fast (delay at 1 mV «CMPDELAY» ns in the CI run above, against a decision late after about 776 ns).
 
-The sampler's two switch paths are mirrored about the axis on which the shared hold-bias circuit sits, each with its boot capacitor beside it, and the isolated wells are the kit's isolbox. The kit's DRC deck finds no error and the block is 100.8 by 81.4 um. signoff's LVS refuses the isolbox device, so `make sampler-lvs` stands in for it (netgen with the kit's setup on Magic's extraction, 46 devices and 25 nets), and the project's own extraction (`layout/extract.py sampler`) is simulated. Its row, the feedthrough of the sampler loaded by the CDAC's extraction, gives -77.2, -77.9 and -76.4 dB at tt, slow and fast on that extraction (CI run above).
+The sampler's two switch paths are mirrored about the axis on which the shared hold-bias circuit sits, each with its boot capacitor beside it, and the isolated wells are the kit's isolbox. The kit's DRC deck finds no error and the block is 100.8 by 81.4 um. signoff's LVS refuses the isolbox device, so `make sampler-lvs` stands in for it (netgen with the kit's setup on Magic's extraction, 46 devices and 25 nets), and the project's own extraction (`layout/extract.py sampler`) is simulated. Its row, the feedthrough of the sampler loaded by the CDAC's extraction, gives «FEED» dB at tt, slow and fast on that extraction (CI run above).
 
-The CDAC has two mirrored 32 by 32 grids of 1.5 um cap_cmim units at a 2.94 um pitch, P on the left, each inside a ring of dummy units tied to vss. Column pairs counted outwards from the centre take bit 9 minus the trailing zeros of their count, so bits 9 to 6 each own whole columns spread across the grid, the centre pair repeats the rule along its rows for bits 5 to 2, and its middle 2 by 2 holds bit 1, bit 0 and the dummy. The script checks that every bit gets exactly 2^i units. Each side's top plates join in one TopMetal1 sheet. Every column carries a Metal4 track for each bit that it holds, under the plates, down to Metal3 buses below the grid and Metal2 outputs at its bottom edge in bit order. Each unit owns a Metal3 shield under the slot below it and the slot on its outer side, tied to its own track, so the sheet sees its bits and not the substrate through the slots, and no bottom-plate wire lies open to a MIM or to TopMetal1. The block is 219.7 by 108.8 um. Its row, the largest systematic bit-weight error of the extracted nominal array against 2^i units (0.05 LSB, 0.18 fF), gives 0.037, 0.034 and 0.040 LSB at tt, slow and fast in the CI run above, and the array's own top-plate parasitic is 13.8 fF a side. Magic extracted an 8 by 8 piece with its wiring in 1.1 s and the whole array in 3.5 s (hand runs), and `signoff run signoff/cdac.toml` takes under a minute. The whole converter simulates `layout/extract.py cdac`, which merges each bit's units into one cap_cmim of the same area and perimeter (the same capacitance and the same mismatch spread) and keeps every wiring capacitance, because the kit's cap_cmim adds a node a unit and a whole-converter run took 14.0 CPU minutes with 2,048 of them against 9.2 with one device a bit (hand runs at tt). The planted layout fault `tests/faults/bit3_unit_on_bit2.patch` drops one bit-3 unit of each centre column onto the bit-2 track, and LVS catches it.
+The CDAC has two mirrored 32 by 32 grids of 1.5 um cap_cmim units at a 2.94 um pitch, P on the left, each inside a ring of dummy units tied to vss 8 um out. Like bits stand side by side in column pairs, mirrored about the centre: from the centre outwards the pairs hold the low bits (the centre pair, with bits 5 to 0 and the dummy along its rows), then bit 8, bits 9, 7, 6 and 8 in runs, and a mixed outermost pair. Every bit holds close to its share of the 124 edge units of a grid (bits 9, 8, 7 and 6 hold 64, 32, 16 and 8), so an etch error of the edge units moves the gain rather than the steps, and the script checks each bit's 2^i units and its edge share and writes the table of edge units that the linearity bench reads. Each side's top plates join in one TopMetal1 sheet. Every column carries a Metal4 track for each bit that it holds, under the plates, down to Metal3 buses below the grid and Metal2 outputs at its bottom edge in bit order. Each unit owns a Metal3 shield under the slot below it and the slot on its outer side, tied to its own track, so the sheet sees its bits and not the substrate through the slots, and no shield reaches under a neighbour's plate. The ring leaves gaps where the core's top-plate wires cross it. The block is 219.7 by 108.8 um. Its rows, on the extracted nominal array, give a largest bit-weight error of «BITWEIGHT» LSB at tt, slow and fast (limit 0.05 LSB, 0.18 fF) and «COUPLING» fF a side between the bottom plates of different bits (limit 600 fF, 1124.5 fF on the array of release 4 in a hand run at 8c5da1d, where bit 9 stood beside every other column). The largest pair is bits 8 and 9, 164 fF, which now meet only where their runs touch. The array's own top-plate wiring is 13.6 fF a side at tt (`benches/cdac.sp`). The converter's benches that hold a block alone simulate `layout/extract.py cdac`, which merges each bit's units into one cap_cmim of the same area and perimeter (the same capacitance and the same mismatch spread) and keeps every wiring capacitance, because the kit's cap_cmim adds a node a unit. The planted layout fault `tests/faults/bit3_unit_on_bit2.patch` moves one bit-3 unit of each centre column onto the bit-2 track, and LVS catches it.
 
-The drivers are two mirrored rows of 56.7 by 16.2 um in all, bit 9 at the axis and bit 0 outside as the CDAC's outputs leave, with vref and vss rails and the complement inverters under the N row on their own vdd rail. LVS matches 93 devices. Its row, the MSB's settling within 0.5 LSB with the CDAC's extraction as its load, gives 5.8, 8.0 and 4.5 ns at tt, slow and fast against half a clock (781 ns, CI run above).
+The drivers are two mirrored rows of 56.7 by 16.2 um in all, bit 9 at the axis and bit 0 outside as the CDAC's outputs leave, with vref and vss rails and the complement inverters under the N row on their own vdd rail. LVS matches 93 devices. Its row, the MSB's settling within 0.5 LSB with the CDAC's extraction as its load, gives «SETTLE» ns at tt, slow and fast against half a clock (781 ns, CI run above).
+
+The core places the CDAC at the centre, the sampler above it turned so that its switches face the array, the comparator just below it on the axis, then the bottom-plate channel, the drivers and two rows of the kit's buffers. Each top plate leaves its sheet on TopMetal2, crosses the ring through a gap and turns down to 0.2 um Metal5 at the array's edge, 8.7 um and 32.1 um to the sampler and 7.7 um and 9.0 um to the comparator, mirrored about the axis. The twenty bottom-plate lines run straight down from the CDAC to a Metal3 channel and the drivers in bit order. The script reads every pin from its block's labels, moves the blocks' inner labels into the top cell under their instance names (`xsampler_xp_boot`), and fails when a block, a pin or a crossing is missing. The core is 230.0 by 269.3 um with zero DRC errors. signoff's LVS of the core refuses the sampler's isolbox as for the sampler, so `make sar_core-lvs` stands in (netgen with the kit's setup on the core's own extraction against the schematics of the core, its four blocks and the kit's buffer, 212 devices and 107 nets). `layout/extract.py sar_core` writes the flat netlist that the converter simulates: Magic's extraction with the array's units merged a bit at a time, the sampler's isolboxes added, and every wiring capacitor scaled by the kit's cap corner. The core's own row, the top-plate parasitic of the assembled core with the wires between the blocks, gives «TP» fF a side at tt, slow and fast (limit 30 fF). The planted layout fault `tests/faults/core_bits_swapped.patch` exchanges the lines of bits 3 and 2 between the drivers and the CDAC, and `make sar_core-lvs` catches it.
 
 ### Logic
 

@@ -103,7 +103,7 @@ The comparator's input pair is split into four two-finger devices of 1.5 um in a
 
 The sampler's two switch paths are mirrored about the axis on which the shared hold-bias circuit sits, each with its boot capacitor beside it, and the isolated wells are the kit's isolbox. The kit's DRC deck finds no error and the block is 100.8 by 81.4 um. signoff's LVS refuses the isolbox device, so `make sampler-lvs` stands in for it (netgen with the kit's setup on Magic's extraction, 46 devices and 25 nets), and the project's own extraction (`layout/extract.py sampler`) is simulated. Its row, the feedthrough of the sampler loaded by the CDAC's extraction, gives «FEED» dB at tt, slow and fast on that extraction (CI run above).
 
-The CDAC has two mirrored 32 by 32 grids of 1.5 um cap_cmim units at a 2.94 um pitch, P on the left, each inside a ring of dummy units tied to vss 8 um out. Like bits stand side by side in column pairs, mirrored about the centre: from the centre outwards the pairs hold the low bits (the centre pair, with bits 5 to 0 and the dummy along its rows), then bit 8, bits 9, 7, 6 and 8 in runs, and a mixed outermost pair. Every bit holds close to its share of the 124 edge units of a grid (bits 9, 8, 7 and 6 hold 64, 32, 16 and 8), so an etch error of the edge units moves the gain rather than the steps, and the script checks each bit's 2^i units and its edge share and writes the table of edge units that the linearity bench reads. Each side's top plates join in one TopMetal1 sheet. Every column carries a Metal4 track for each bit that it holds, under the plates, down to Metal3 buses below the grid and Metal2 outputs at its bottom edge in bit order. Each unit owns a Metal3 shield under the slot below it and the slot on its outer side, tied to its own track, so the sheet sees its bits and not the substrate through the slots, and no shield reaches under a neighbour's plate. The ring leaves gaps where the core's top-plate wires cross it. The block is 219.7 by 108.8 um. Its rows, on the extracted nominal array, give a largest bit-weight error of «BITWEIGHT» LSB at tt, slow and fast (limit 0.05 LSB, 0.18 fF) and «COUPLING» fF a side between the bottom plates of different bits (limit 600 fF, 1124.5 fF on the array of release 4 in a hand run at 8c5da1d, where bit 9 stood beside every other column). The largest pair is bits 8 and 9, 164 fF, which now meet only where their runs touch. The array's own top-plate wiring is 13.6 fF a side at tt (`benches/cdac.sp`). The converter's benches that hold a block alone simulate `layout/extract.py cdac`, which merges each bit's units into one cap_cmim of the same area and perimeter (the same capacitance and the same mismatch spread) and keeps every wiring capacitance, because the kit's cap_cmim adds a node a unit. The planted layout fault `tests/faults/bit3_unit_on_bit2.patch` moves one bit-3 unit of each centre column onto the bit-2 track, and LVS catches it.
+The CDAC has two mirrored 32 by 32 grids of 1.5 um cap_cmim units at a 2.94 um pitch, P on the left, each inside a ring of dummy units tied to vss 8 um out. Like bits stand side by side in column pairs, mirrored about the centre: from the centre outwards the pairs hold the low bits (the centre pair, with bits 5 to 0 and the dummy along its rows), then runs of bits 8, 9, 7, 6, 8 and 9, and a mixed outermost pair (some pairs finish their column with a few units of the next bit). Every bit holds close to its share of the 124 edge units of a grid (bits 9, 8, 7 and 6 hold 64, 32, 16 and 8), so an etch error of the edge units moves the gain rather than the steps, and the script checks each bit's 2^i units and its edge share and writes the table of edge units that the linearity bench reads. Each side's top plates join in one TopMetal1 sheet. Every column carries a Metal4 track for each bit that it holds, under the plates, down to Metal3 buses below the grid and Metal2 outputs at its bottom edge in bit order. Each unit owns a Metal3 shield under the slot below it and the slot on its outer side, tied to its own track, so the sheet sees its bits and not the substrate through the slots, and no shield reaches under a neighbour's plate. The ring leaves gaps where the core's top-plate wires cross it. The block is 219.7 by 108.8 um. Its rows, on the extracted nominal array, give a largest bit-weight error of «BITWEIGHT» LSB at tt, slow and fast (limit 0.05 LSB, 0.18 fF) and «COUPLING» fF a side between the bottom plates of different bits (limit 600 fF, 1124.5 fF on the array of release 4 in a hand run at 8c5da1d, where bit 9 stood beside every other column). The largest pair is bits 8 and 9, 164 fF, which now meet only where their runs touch. The array's own top-plate wiring is 13.6 fF a side at tt (`benches/cdac.sp`). The converter's benches that hold a block alone simulate `layout/extract.py cdac`, which merges each bit's units into one cap_cmim of the same area and perimeter (the same capacitance and the same mismatch spread) and keeps every wiring capacitance, because the kit's cap_cmim adds a node a unit. The planted layout fault `tests/faults/bit3_unit_on_bit2.patch` moves one bit-3 unit of each centre column onto the bit-2 track, and LVS catches it.
 
 The drivers are two mirrored rows of 56.7 by 16.2 um in all, bit 9 at the axis and bit 0 outside as the CDAC's outputs leave, with vref and vss rails and the complement inverters under the N row on their own vdd rail. LVS matches 93 devices. Its row, the MSB's settling within 0.5 LSB with the CDAC's extraction as its load, gives «SETTLE» ns at tt, slow and fast against half a clock (781 ns, CI run above).
 

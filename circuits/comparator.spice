@@ -6,8 +6,8 @@ xmclkp clkb clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 
 * INPUT PAIR AND TAIL
 xmtail tail clkb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1   $ caps the current at fast, so the integration stays long
-xminp xp inp tail vdd sg13_lv_pmos w=3u l=0.13u ng=4   $ 2.5 fF of gate on each plate in reset, 580 ns at 1 mV and cm 0.7 V at slow
-xminn xn inn tail vdd sg13_lv_pmos w=3u l=0.13u ng=4
+xminp xp inp tail vdd sg13_lv_pmos w=5u l=0.13u ng=4   $ about 4.1 fF of gate on each plate in reset, 359 ns at 1 mV and cm 0.7 V at slow
+xminn xn inn tail vdd sg13_lv_pmos w=5u l=0.13u ng=4
 
 * INTEGRATION CAPACITORS
 * The 31 fF on each drain sets the integration time and so the input noise.

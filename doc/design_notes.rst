@@ -301,10 +301,11 @@ Too noisy in the first cut
 Slow decisions at slow
    At 1.08 V and cm 0.7 V the PMOS pair is subthreshold, and a 2 um pair took
    about 400 ns at 1 mV. An 8 um pair (ng = 4) took 169 ns with 7 fF of
-   input. The pair is now 3 um (ng = 4) for the drawn core's top-plate
-   budget (see Assembled core), which takes 582 ns at 1 mV and cm 0.7 V at
-   slow on the extracted comparator, inside the 776 ns that the comparator
-   bench allows, with 2.5 fF of gate on each plate in reset.
+   input. The pair is now 5 um (ng = 4) for the drawn core's top-plate
+   budget (see Assembled core), which takes 359 ns at 1 mV and cm
+   0.7 V at slow on the extracted comparator, inside the 776 ns that the
+   comparator bench allows, with about 4.1 fF of gate on each plate in
+   reset.
 
 SR latch polarity
    The draft latched outp from the wrong side. It now sets outp from ln, so
@@ -765,12 +766,27 @@ Top-plate parasitic over budget in the first core
      bit extensions saved 0.3 fF more but moved it onto bits 8 and 9, and
      wider gaps saved 0.1 fF for four more missing ring units, so both were
      rejected.
-   - The comparator's input pair went from 8 to 3 um, 0.83 fF of gate a um
-     in reset (a 4 um pair, rejected, gave 31.16 fF at slow), and its input
-     tracks lost the vdd shields that stood 0.26 um away, which cut its
-     input wiring from about 3 to 1.3 fF: 27.52, 29.76 and 25.28 fF on the
-     first wires.
-   - Both together: 26.1, 28.2 and 24.0 fF at 7c67f02.
+   - The comparator's input tracks lost the vdd shields that stood 0.26 um
+     away, which cut its input wiring from about 3 to 1.3 fF a plate, and
+     its input pair was narrowed from 8 um, at 0.83 fF of gate a um in
+     reset. A 3 um pair gave 27.52, 29.76 and 25.28 fF on the first wires
+     and 26.1, 28.2 and 24.0 fF with the new ones (7c67f02), but it drooped
+     the held plates at slow (next note), and so did a 4 um pair. With the
+     new wires an 8 um pair gave 29.66, 31.72 and 27.60 fF, a 6 um pair
+     30.31 fF at slow, and the 5 um pair that was kept 27.53, 29.61 and
+     25.45 fF (hand runs on 7c67f02 with the pair changed).
+
+Held plates drooping at slow with narrow input fingers
+   With the input pair at 3 um (0.75 um fingers) or 4 um (1.0 um fingers),
+   the droop bench at slow read 0.675 LSB where the 8 um pair gave 0.012,
+   and ``make crossings`` read 0.67 and 0.81 LSB at ss_cold and at ss with
+   the passives at their best case. The held topp at 1.0 V fell by about
+   0.36 mV/us from the sampling edge on, with the comparator in reset,
+   while topn at 0 V stayed. The comparator alone, at the same corner and
+   input, draws under 1 pA from its input in an operating point, so the
+   path was not found. 5 um (1.25 um fingers) and 6 um pairs gave 0.010 and
+   0.011 LSB, and 5 um is kept. The droop row is judged at fast alone, so
+   only the crossings and this hand run show it.
 
 Ring centre left floating
    The first gaps in the ring cut its inner columns and the top band between

@@ -22,11 +22,11 @@ def mirror(spec, name):
 # DEVICES
 # Each row is listed left to right and is symmetric about x = 0. The p side
 # (xp, lp, sn, outn) is on the left and the n side on the right. Each input
-# device (3 um, 4 fingers) is drawn as two 1.5 um halves of 2 fingers, placed
+# device (5 um, 4 fingers) is drawn as two 2.5 um halves of 2 fingers, placed
 # A B B A between dummies of the same finger, and LVS merges the halves.
-dummy = device("pmos", 0.75, 0.13, 1, ["vdd", "vdd"], "vdd", "dummy")
-pair_a = device("pmos", 1.5, 0.13, 2, ["tail", "xp", "tail"], "inp", "xminp")
-pair_b = device("pmos", 1.5, 0.13, 2, ["tail", "xn", "tail"], "inn", "xminn")
+dummy = device("pmos", 1.25, 0.13, 1, ["vdd", "vdd"], "vdd", "dummy")
+pair_a = device("pmos", 2.5, 0.13, 2, ["tail", "xp", "tail"], "inp", "xminp")
+pair_b = device("pmos", 2.5, 0.13, 2, ["tail", "xn", "tail"], "inn", "xminn")
 
 latch_p = device("pmos", 1, 0.13, 1, ["xp", "lp"], "ln", "xmlpp")
 latch_n = device("nmos", 0.5, 0.13, 1, ["vss", "lp"], "ln", "xmlnp")

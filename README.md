@@ -99,7 +99,7 @@ The noise deck takes the integration time from one evaluation at 1 mV, from the 
 
 Every analog block is drawn by a short KLayout script in `layout/` from the kit's PCells, and each is signed off as its own block by `signoff run signoff/BLOCK.toml` (comparator, sampler, cdac and cdac_driver). The analog core is drawn as one more block from their layouts (`layout/sar_core.py`, `signoff/sar_core.toml`). `layout/cells.toml` gives the whole converter's configuration and the crossings the layout of every block and the netlist that they simulate in its place. `make picture` draws the layout pictures in doc/.
 
-The comparator's input pair is split into four two-finger devices of 1.5 um in an A B B A row between two dummies, and every other p-side net is wired as the mirror image of its n-side twin. The pair is 3 um (it was 8 um until the core was drawn), so each plate sees 2.5 fF of its gate in reset, and the input tracks stand 1.5 um apart with no shield between them. The kit's DRC deck finds no error, LVS matches 28 devices and 7 ports, and the block is 26.6 by 44.2 um. Its own row counts wrong, late and undecided decisions for 1 mV (0.5 LSB) and full-scale inputs at input common modes of 0.3, 0.5 and 0.7 V, on the extracted layout with the extracted CDAC on its inputs, and is met at tt, slow and fast (delay at 1 mV «CMPDELAY» ns in the CI run above, against a decision late after about 776 ns).
+The comparator's input pair is split into four two-finger devices of 2.5 um in an A B B A row between two dummies, and every other p-side net is wired as the mirror image of its n-side twin. The pair is 5 um (it was 8 um until the core was drawn), so each plate sees about 4.1 fF of its gate in reset, and the input tracks stand 1.5 um apart with no shield between them. Narrower pairs met the core's top-plate budget with more margin but let the held plates droop at slow (doc/design_notes.rst). The kit's DRC deck finds no error, LVS matches 28 devices and 7 ports, and the block is 26.6 by 44.7 um. Its own row counts wrong, late and undecided decisions for 1 mV (0.5 LSB) and full-scale inputs at input common modes of 0.3, 0.5 and 0.7 V, on the extracted layout with the extracted CDAC on its inputs, and is met at tt, slow and fast (delay at 1 mV «CMPDELAY» ns in the CI run above, against a decision late after about 776 ns).
 
 The sampler's two switch paths are mirrored about the axis on which the shared hold-bias circuit sits, each with its boot capacitor beside it, and the isolated wells are the kit's isolbox. The kit's DRC deck finds no error and the block is 100.8 by 81.4 um. signoff's LVS refuses the isolbox device, so `make sampler-lvs` stands in for it (netgen with the kit's setup on Magic's extraction, 46 devices and 25 nets), and the project's own extraction (`layout/extract.py sampler`) is simulated. Its row, the feedthrough of the sampler loaded by the CDAC's extraction, gives «FEED» dB at tt, slow and fast on that extraction (CI run above).
 
@@ -107,7 +107,7 @@ The CDAC has two mirrored 32 by 32 grids of 1.5 um cap_cmim units at a 2.94 um p
 
 The drivers are two mirrored rows of 56.7 by 16.2 um in all, bit 9 at the axis and bit 0 outside as the CDAC's outputs leave, with vref and vss rails and the complement inverters under the N row on their own vdd rail. LVS matches 93 devices. Its row, the MSB's settling within 0.5 LSB with the CDAC's extraction as its load, gives «SETTLE» ns at tt, slow and fast against half a clock (781 ns, CI run above).
 
-The core places the CDAC at the centre, the sampler above it turned so that its switches face the array, the comparator just below it on the axis, then the bottom-plate channel, the drivers and two rows of the kit's buffers. Each top plate leaves its sheet on TopMetal2, crosses the ring through a gap and turns down to 0.2 um Metal5 at the array's edge, 8.7 um and 32.1 um to the sampler and 7.7 um and 9.0 um to the comparator, mirrored about the axis. The twenty bottom-plate lines run straight down from the CDAC to a Metal3 channel and the drivers in bit order. The script reads every pin from its block's labels, moves the blocks' inner labels into the top cell under their instance names (`xsampler_xp_boot`), and fails when a block, a pin or a crossing is missing. The core is 230.0 by 269.3 um with zero DRC errors. signoff's LVS of the core refuses the sampler's isolbox as for the sampler, so `make sar_core-lvs` stands in (netgen with the kit's setup on the core's own extraction against the schematics of the core, its four blocks and the kit's buffer, 212 devices and 107 nets). `layout/extract.py sar_core` writes the flat netlist that the converter simulates: Magic's extraction with the array's units merged a bit at a time, the sampler's isolboxes added, and every wiring capacitor scaled by the kit's cap corner. The core's own row, the top-plate parasitic of the assembled core with the wires between the blocks, gives «TP» fF a side at tt, slow and fast (limit 30 fF). The planted layout fault `tests/faults/core_bits_swapped.patch` exchanges the lines of bits 3 and 2 between the drivers and the CDAC, and `make sar_core-lvs` catches it.
+The core places the CDAC at the centre, the sampler above it turned so that its switches face the array, the comparator just below it on the axis, then the bottom-plate channel, the drivers and two rows of the kit's buffers. Each top plate leaves its sheet on TopMetal2, crosses the ring through a gap and turns down to 0.2 um Metal5 at the array's edge, 8.7 um and 32.1 um to the sampler and 7.7 um and 9.9 um to the comparator, mirrored about the axis. The twenty bottom-plate lines run straight down from the CDAC to a Metal3 channel and the drivers in bit order. The script reads every pin from its block's labels, moves the blocks' inner labels into the top cell under their instance names (`xsampler_xp_boot`), and fails when a block, a pin or a crossing is missing. The core is 230.0 by 269.8 um with zero DRC errors. signoff's LVS of the core refuses the sampler's isolbox as for the sampler, so `make sar_core-lvs` stands in (netgen with the kit's setup on the core's own extraction against the schematics of the core, its four blocks and the kit's buffer, 212 devices and 107 nets). `layout/extract.py sar_core` writes the flat netlist that the converter simulates: Magic's extraction with the array's units merged a bit at a time, the sampler's isolboxes added, and every wiring capacitor scaled by the kit's cap corner. The core's own row, the top-plate parasitic of the assembled core with the wires between the blocks, gives «TP» fF a side at tt, slow and fast (limit 30 fF). The planted layout fault `tests/faults/core_bits_swapped.patch` exchanges the lines of bits 3 and 2 between the drivers and the CDAC, and `make sar_core-lvs` catches it.
 
 ### Logic
 

@@ -153,7 +153,7 @@ The datasheet's results table and plots, from a whole `signoff run` (RUN names t
     make datasheet RUN="..."
     make overrange
 
-The tests (pytest, the netgen check of the sampler, then `signoff run` on every configuration in `signoff/`, failing on `SIGNOFF FAIL`):
+The tests (pytest, the netgen checks of the sampler and of the core, then `signoff run` on every configuration in `signoff/`, failing on `SIGNOFF FAIL`):
 
     bash .ci/run
 
@@ -163,15 +163,15 @@ The tests (pytest, the netgen check of the sampler, then `signoff run` on every 
 
 | Path | Contents |
 |---|---|
-| `circuits/` | One hand-written subcircuit a block: `sampler`, `cdac`, `cdac_driver`, `comparator`, and `sar_core`, which connects them with the kit buffers that face the logic |
+| `circuits/` | One hand-written subcircuit a block: `sampler`, `cdac`, `cdac_driver`, `comparator`, and `sar_core`, which connects them with the kit buffers that face the logic and is drawn as one block |
 | `rtl/sar_control.sv` | Conversion control |
 | `benches/` | ngspice decks run by `signoff`, the d_cosim wrapper of the RTL, and the block decks of the model (`benches/model/`) |
 | `benches/logic/`, `scripts/logic.sh` | Icarus testbench and reset test of the RTL, and the command that runs both |
 | `scripts/map_logic.tcl` | Yosys mapping of the RTL to sg13g2 cells for the power bench |
-| `layout/` | KLayout script of each drawn block (`make` writes build/gds/), their shared drawing helpers (`kit.py`), the Magic extraction that the converter simulates for the sampler and the CDAC (`extract.py`), the layout and netlist of every block for the converter's configurations (`cells.toml`) and the layout pictures (`png.py`) |
+| `layout/` | KLayout script of each drawn block and of the assembled core (`sar_core.py`; `make` writes build/gds/), their shared drawing helpers (`kit.py`), the Magic extraction that the converter simulates for the sampler, the CDAC and the core (`extract.py`), the netlists of the core's netgen check (`lvs_netlists.py`), the layout and netlist of every block for the converter's configurations (`cells.toml`) and the layout pictures (`png.py`) |
 | `flow/` | OpenROAD flow of the conversion control: configuration, constraints, run and timing scripts |
 | `scripts/sweep_table.py`, `scripts/overrange_table.py`, `scripts/crossings_table.py`, `crossings/` | Records of `make sweep`, `make overrange` and `make crossings`, outside CI, and the crossings' configuration |
-| `scripts/datasheet_plots.py`, `scripts/datasheet_table.py` | Generators of the datasheet's plots and results table (`make datasheet`) |
+| `scripts/datasheet_plots.py`, `scripts/datasheet_table.py`, `scripts/datasheet_model.py` | Generators of the datasheet's plots, results table, model parameters and lag budget (`make datasheet`) |
 | `iqsar/` | I/Q reformatter, spectrum measurements, the benches' post-processing, the error and noise model (`model.py`), its block runs (`blocks.py`, `characterise.py`, `comparator.py`) and the model, linearity and agreement commands (`command.py`) |
 | `signoff/` | Sign-off configurations of the converter and of each drawn block, the locked limits and the list of open items |
 | `doc/` | Datasheet, design review, design notes, sweeps, crossings, over-range records, and the plots and layout pictures |

@@ -16,8 +16,11 @@ The converter has four analog blocks and one logic block:
 - a binary cap_cmim CDAC of 2 x (512 ... 1 + 1) units of 3.6 fF, sampled on
   its top plates, with conventional switching;
 - its bottom-plate inverter drivers on vref;
-- a StrongARM comparator with a PMOS input pair and an SR latch;
+- a StrongARM comparator with a 5 um PMOS input pair and an SR latch;
 - the conversion control ``rtl/sar_control.sv``.
+
+The four analog blocks and the kit's buffers that face the logic are drawn
+as one block, ``sar_core`` (``layout/sar_core.py``), 230.0 by 269.8 um.
 
 Pins
 ----
@@ -106,31 +109,43 @@ Timing
      - code and phase are loaded and valid is high for the cycle. The DAC
        returns to the sample state on the falling edge.
 
-The effective sampling instant lies 1.2 to 2.3 ns before the fall of sample
-at the sampler, because the plate lags its input through the switch and the
-drivers (``effective_delay_ns`` of the model bench, from extracted block
-runs). The tracking lag of a source adds to it. For the bench's tissue of
-358 ohm at -10.3 deg through 100 ohm a side, the recovered phase lags the
-analytic value by 0.19 to 0.28 deg (adc bench, transistors with every analog
-block extracted). Both come from ``bash .ci/run`` on a clean clone of commit
-7adf127.
+The effective sampling instant lies «EFF» ns before the fall of sample
+at the sampler at tt, slow and fast, because the plate lags its input
+through the switch and the drivers (``effective_delay_ns`` of the model
+bench, row effective_delay, from the sampler deck on the assembled core's
+extraction). The tracking lag of a source adds to it. For the bench's tissue
+of 358 ohm at -10.3 deg through 100 ohm a side, the recovered phase lags the
+analytic value by «PHASE» deg (adc bench, transistors on the assembled
+core's extraction). The lag is given term by term with the model's
+parameters below. Both come from «CIRUN».
 
-Each top plate carries 27.1 fF at most besides the units of its bits and
-dummy (row top_parasitic, ``benches/top_parasitic.sp`` on the extracted
-sampler in hold, CDAC and comparator, same run): 13.3 fF of it is the
-sampler's switch and the comparator's input, and the rest the array's own
-wiring. It raises the codes by Cp/CT, 0.62 to 0.74 % (``gain_error_pct`` of
-the model bench), which the model carries.
+Each top plate carries «TP» fF at most besides the units of its bits and
+dummy at tt, slow and fast (row top_parasitic, ``benches/top_parasitic_core.sp``
+on the assembled core's extraction with the sampler in hold and the
+comparator's clock low, same run). About 13.6 fF of it is the array's own
+wiring (``benches/cdac.sp``, hand run at tt), about 5.0 fF the wires
+between the blocks, and the rest the sampler's switch and the comparator's
+input. It raises the codes by Cp/CT, «GAIN» % (``gain_error_pct`` of the
+model bench), which the model carries.
+
+The project's own extractions (``layout/extract.py``: the sampler, the CDAC
+and the core) write every wiring capacitor with the kit's cap corner as its
+multiplier, as the kit's cparasitic does, so their wiring is 10 % heavier at
+slow (wcs) and 10 % lighter at fast (bcs). signoff's own extractions of the
+comparator and the drivers, which their block configurations and the
+model's comparator runs simulate, write plain capacitors, held at typical in
+every corner («SIGNOFFCAPS»).
 
 Results
 -------
 
 Every row of the specification and the project's own rows, with the figure
-at each corner. Rows run on transistors simulate every analog block from its
-extracted layout: the sampler and the CDAC from the project's own Magic
-extraction (``layout/extract.py``, the CDAC with one device a bit of the same
-area and perimeter as its units), the comparator and the drivers from
-signoff's. Model rows run the model of ``iqsar/model.py`` with parameters
+at each corner. Rows run on the whole converter (adc, power, droop,
+agreement and top_parasitic) simulate the flat extraction of the assembled
+core, wires between the blocks included, with the CDAC's units merged into
+one device a bit of the same area and perimeter. The block rows simulate
+each block's own extraction: the sampler and the CDAC the project's, the
+comparator and the drivers signoff's. Model rows run the model of ``iqsar/model.py`` with parameters
 from block simulations at the same corner. Each bench runs with
 ``signoff sim signoff/millivolt_iq_sar.toml BENCH --corner X``, and
 ``signoff run signoff/millivolt_iq_sar.toml`` runs them all. A row marked
@@ -186,103 +201,36 @@ the cells' netlists:
 Noise figures are estimates from .noise, because ngspice has no periodic
 noise analysis and its devices are silent in transient.
 
-The model bench prints its parameters beside SNDR. These come from the same
-clean-clone run as the results table (``bash .ci/run`` on commit 7adf127),
-with every analog block extracted:
+The model bench prints its parameters beside SNDR, and the lag of the
+sampling network term by term: the source and its series resistance,
+(Re(Zt)/2 + Rs) Cin for the bench's tissue, the switch (the track time
+constant), the drivers (sum(R C^2)/CT from each bottom plate's recovery)
+and the aperture (the rest of the effective delay). The 1 MHz figures take
+the same tissue at 1 MHz, where the converter is not yet run.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-   * - SNDR with noise and one mismatch draw of the CDAC (dB)
-     - 60.34
-     - 60.54
-     - 59.98
-   * - SNDR with every noise term off and the nominal CDAC (dB)
-     - 61.04
-     - 61.02
-     - 60.67
-   * - Quantization (mV rms)
-     - 0.564
-     - 0.564
-     - 0.564
-   * - Comparator noise, estimate from .noise (mV rms)
-     - 0.217
-     - 0.193
-     - 0.254
-   * - kT/C of both plates (mV rms)
-     - 0.045
-     - 0.041
-     - 0.051
-   * - Aperture jitter, estimate from .noise (fs rms)
-     - 57
-     - 110
-     - 41
-   * - Comparator offset with kickback (mV)
-     - -0.075
-     - -0.025
-     - -0.075
-   * - Plate capacitance, each side (pF)
-     - 4.04
-     - 4.38
-     - 3.69
-   * - Input capacitance in track, each side (pF)
-     - 4.81
-     - 5.15
-     - 4.43
-   * - Track time constant (ns) and on-resistance with the drivers (ohm)
-     - 0.89, 220
-     - 1.55, 355
-     - 0.67, 181
-   * - Effective delay from the input node to the held value (ns)
-     - -1.48
-     - -2.25
-     - -1.19
-   * - Largest pedestal over +-1 V (mV)
-     - 0.94
-     - 0.92
-     - 0.60
-   * - Largest droop over a conversion (LSB)
-     - 0.011
-     - 0.008
-     - 0.216
-   * - Hold-mode feedthrough (dB)
-     - -77.2
-     - -77.9
-     - -76.4
-   * - Gain error of the codes, Cp against CT (%)
-     - 0.67
-     - 0.62
-     - 0.74
+.. include:: datasheet_model.rst
 
 In the agreement bench the model gives the 16 codes of the transistors'
-run exactly at tt and at slow, and within one LSB at fast (0.50 LSB rms).
-The model takes its droop from holds in which the DAC runs the successive
-approximation of each level, as in a conversion. In the same CI run, on
-shared cores, the model bench took 70 to 90 s a corner, the 200 draws of
-the linearity bench on the extracted CDAC finished within a minute, and the
-agreement bench, which runs the whole converter beside its block runs, took
-13.1 to 13.7 minutes a corner (wall clock, from the run folders).
+run within «AGREE» LSB rms at tt, slow and fast. The model takes its droop
+from holds in which the DAC runs the successive approximation of each
+level, as in a conversion.
 
 Open items
 ----------
 
-The sampler's own configuration (``signoff/sampler.toml``) has one open
-item, its LVS. signoff's LVS stops on the kit's isolbox device, so ``make
-sampler-lvs`` stands in: netgen with the kit's setup matches Magic's
-extraction of the sampler's transistors and capacitors, with their
-isolated-well bodies, to the schematic. It does not check the isolboxes
-themselves. Every row of the converter's configuration is met.
+The sampler's and the core's own configurations (``signoff/sampler.toml``,
+``signoff/sar_core.toml``) each have one open item, their LVS. signoff's
+LVS stops on the kit's isolbox device, so ``make sampler-lvs`` and ``make
+sar_core-lvs`` stand in: netgen with the kit's setup matches Magic's
+extraction of the transistors and capacitors, with their isolated-well
+bodies, to the schematics. They do not check the isolboxes themselves.
+«OPENROWS»
 
 Curves
 ------
 
 The plots are drawn by ``scripts/datasheet_plots.py`` (``make datasheet``)
-from the model, linearity and agreement runs of ``bash .ci/run`` on a clean
-clone of commit 7adf127.
+from the model, linearity and agreement runs of «CIRUN».
 
 .. figure:: sndr_spectrum.png
 
@@ -317,11 +265,18 @@ Layouts
 .. figure:: cdac_layout.png
 
    CDAC, 219.7 by 108.8 um: two mirrored 32 by 32 grids of 1.5 um cap_cmim
-   units inside rings of dummies, each under its own TopMetal1 sheet.
+   units inside rings of dummies, each under its own TopMetal1 sheet, with
+   like bits side by side in column pairs.
 
 .. figure:: cdac_driver_layout.png
 
    CDAC drivers, 56.7 by 16.2 um: one mirrored row a side, bit 9 at the axis.
+
+.. figure:: sar_core_layout.png
+
+   The analog core, 230.0 by 269.8 um: the sampler above the CDAC, the
+   comparator, the drivers and the kit's buffers below it, joined by
+   straight wires.
 
 .. figure:: sar_control_layout.png
 

@@ -37,7 +37,8 @@ def main(arguments):
         f"The adc bench's tissue, driven beyond full scale, at commit {commit}. Each run is",
         "the agreement bench (`signoff sim -D adc_deck=DECK signoff/millivolt_iq_sar.toml",
         "agreement`), so the transistor codes stand beside the model's, which clip at 0",
-        "and 1023. Every analog block is simulated from its extraction (layout/cells.toml).",
+        "and 1023. The converter is simulated from the flat extraction of the drawn core",
+        "(sar_core in layout/cells.toml), and the model's block runs from each block's own.",
         "",
     ]
     for name, corner, level, amplitude, table in record(folder):

@@ -79,21 +79,20 @@ A whole-converter run (the adc deck that the CI run wrote, rerun under `/usr/bin
 
 ### Comparator parameters for the model
 
-The model takes the comparator's offset and noise from two block decks, `benches/model/comparator_offset.sp` and `benches/model/comparator_noise.sp`. `iqsar.comparator.characterise(header, netlist, folder)` runs both on the sign-off header and netlist of a corner and returns the figures, after checking that each is printed once, finite and in range. `python3 -m iqsar.comparator` does the same as a command bench under signoff (cells sampler, cdac, cdac_driver, comparator and sg13g2_buf_1). The figures below come from `signoff sim CONFIG characterise --corner X`, where CONFIG was a scratch configuration with the library of `signoff/millivolt_iq_sar.toml` and that one command bench. The comparator is extracted from its layout and the CDAC is schematic. The CPU times are hand runs of the decks that those runs wrote, one ngspice thread each, while other runs shared the machine.
+The model takes the comparator's offset and noise from two block decks, `benches/model/comparator_offset.sp` and `benches/model/comparator_noise.sp`. `iqsar.comparator.characterise(header, netlist, folder)` runs both on the sign-off header and netlist of a corner and returns the figures, after checking that each is printed once, finite and in range. `python3 -m iqsar.comparator` does the same as a command bench under signoff (cells sampler, cdac, cdac_driver, comparator and sg13g2_buf_1). The figures below come from `signoff sim CONFIG characterise --corner tt,slow,fast` at commit 5fdc5e5, where CONFIG was a scratch configuration with the library and cells of `signoff/millivolt_iq_sar.toml` and that one command bench. The comparator (5 um pair), the CDAC and the drivers are extracted from their layouts. The three corners took 24 s of wall clock together on three cores.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Input-referred offset, 50 uV step | -75 uV | -25 uV | -75 uV |
-| Input-referred noise, estimate from .noise | 0.217 mV | 0.193 mV | 0.254 mV |
-| Integration time | 3.76 ns | 9.22 ns | 2.21 ns |
-| Thermal check, 2 (4 k T / gm) over the same bandwidth | 0.156 mV | 0.135 mV | 0.189 mV |
-| Transconductance of one half of the pair | 181 uS | 90 uS | 241 uS |
+| Input-referred offset, 50 uV step | -76 uV | -26 uV | -76 uV |
+| Input-referred noise, estimate from .noise | 0.254 mV | 0.223 mV | 0.298 mV |
+| Integration time | 3.71 ns | 9.74 ns | 2.14 ns |
+| Thermal check, 2 (4 k T / gm) over the same bandwidth | 0.171 mV | 0.144 mV | 0.208 mV |
+| Transconductance of one half of the pair | 153 uS | 75 uS | 206 uS |
 | Undecided evaluations | 0 | 0 | 0 |
-| CPU time, offset deck and noise deck | 21.1 and 3.3 s | 20.0 and 2.5 s | 16.2 and 3.0 s |
 
-The offset deck holds the CDAC in its sample state with the bottom plates tied to vref and vss, without the sampler. A transmission gate sets the plates while the clock is low and lets them float from 100 ns before each rising edge, so every decision takes the comparator's own kickback. The clock runs at 640 kHz through a sg13g2_buf_1, and each output drives one. A coarse staircase of evaluations across +-3 mV and a fine one at 50 uV find the input at which comp_p turns high, and the offset is the plate difference there, positive when comp_p needs inp above inn. The deck stops with an error, and prints no offset, unless each staircase turns exactly once from low to high. A hand run of the tt deck with 1 mV in series with inp gave -1.076 mV, and one with 5 mV stopped with no figure. On the schematic the offset is +25 uV at tt, which is 0 within the step.
+The offset deck holds the CDAC in its sample state with the bottom plates tied to vref and vss, without the sampler. A transmission gate sets the plates while the clock is low and lets them float from 100 ns before each rising edge, so every decision takes the comparator's own kickback. The clock runs at 640 kHz through a sg13g2_buf_1, and each output drives one. A coarse staircase of evaluations across +-3 mV and a fine one at 50 uV find the input at which comp_p turns high, and the offset is the plate difference there, positive when comp_p needs inp above inn. The deck stops with an error, and prints no offset, unless each staircase turns exactly once from low to high. On the 8 um pair of earlier releases, a hand run of the tt deck with 1 mV in series with inp gave -1.076 mV, and one with 5 mV stopped with no figure.
 
-The noise deck takes the integration time from one evaluation at 1 mV, from the rising clock at the comparator until the common mode of lp and ln reaches 0.1 V, where regeneration begins. A second comparator with its clock held high and xp, xn, lp and ln held at their mid-integration levels through 1 GH inductors gives the input-referred density at xp and xn, which is integrated from seven decades below 1/(2 t_int) (5 to 25 Hz, under the 39 Hz that 1024 conversions resolve) up to it. The estimate is compared with 2 (4 k T / gm) of the pair over the same bandwidth, with gm taken from the pair's currents over a 1 mV input step. It lies 1.35 to 1.43 times above at every corner. At tt the density levels out at 14.8 nV/sqrt(Hz) near the bandwidth, against 13.6 nV/sqrt(Hz) for gamma = 1, and flicker noise below a few MHz makes up the rest. `characterise` fails when this ratio leaves 0.7 to 3. On the schematic the estimate is 0.234 mV at tt, with a 3.07 ns integration time.
+The noise deck takes the integration time from one evaluation at 1 mV, from the rising clock at the comparator until the common mode of lp and ln reaches 0.1 V, where regeneration begins. A second comparator with its clock held high and xp, xn, lp and ln held at their mid-integration levels through 1 GH inductors gives the input-referred density at xp and xn, which is integrated from seven decades below 1/(2 t_int) (5 to 25 Hz, under the 39 Hz that 1024 conversions resolve) up to it. The estimate is compared with 2 (4 k T / gm) of the pair over the same bandwidth, with gm taken from the pair's currents over a 1 mV input step. It lies 1.44 to 1.55 times above at every corner, the rest being mostly the pair's flicker noise below a few MHz (1.35 to 1.43 times with the 8 um pair of earlier releases). `characterise` fails when this ratio leaves 0.7 to 3.
 
 ### Layouts
 

@@ -92,7 +92,7 @@ The model takes the comparator's offset and noise from two block decks, `benches
 
 The offset deck holds the CDAC in its sample state with the bottom plates tied to vref and vss, without the sampler. A transmission gate sets the plates while the clock is low and lets them float from 100 ns before each rising edge, so every decision takes the comparator's own kickback. The clock runs at 640 kHz through a sg13g2_buf_1, and each output drives one. A coarse staircase of evaluations across +-3 mV and a fine one at 50 uV find the input at which comp_p turns high, and the offset is the plate difference there, positive when comp_p needs inp above inn. The deck stops with an error, and prints no offset, unless each staircase turns exactly once from low to high. On the 8 um pair of earlier releases, a hand run of the tt deck with 1 mV in series with inp gave -1.076 mV, and one with 5 mV stopped with no figure.
 
-The noise deck takes the integration time from one evaluation at 1 mV, from the rising clock at the comparator until the common mode of lp and ln reaches 0.1 V, where regeneration begins. A second comparator with its clock held high and xp, xn, lp and ln held at their mid-integration levels through 1 GH inductors gives the input-referred density at xp and xn, which is integrated from seven decades below 1/(2 t_int) (5 to 25 Hz, under the 39 Hz that 1024 conversions resolve) up to it. The estimate is compared with 2 (4 k T / gm) of the pair over the same bandwidth, with gm taken from the pair's currents over a 1 mV input step. It lies 1.44 to 1.55 times above at every corner, the rest being mostly the pair's flicker noise below a few MHz (1.35 to 1.43 times with the 8 um pair of earlier releases). `characterise` fails when this ratio leaves 0.7 to 3.
+The noise deck takes the integration time from one evaluation at 1 mV, from the rising clock at the comparator until the common mode of lp and ln reaches 0.1 V, where regeneration begins. A second comparator with its clock held high and xp, xn, lp and ln held at their mid-integration levels through 1 GH inductors gives the input-referred density at xp and xn, which is integrated from seven decades below 1/(2 t_int) (5 to 25 Hz, under the 39 Hz that 1024 conversions resolve) up to it. The estimate is compared with 2 (4 k T / gm) of the pair over the same bandwidth, with gm taken from the pair's currents over a 1 mV input step. It lies 1.44 to 1.55 times above at every corner (1.35 to 1.43 times with the 8 um pair of earlier releases, where flicker noise below a few MHz made up most of the rest at tt). `characterise` fails when this ratio leaves 0.7 to 3.
 
 ### Layouts
 

@@ -749,6 +749,8 @@ Probes of the flat core
    bench runs the adc deck itself, so ``iqsar/blocks.py`` drops the deck's
    own schematic of a cell that the netlist defines and renames the probes
    below its instance in the same way.
+   The blocks' own entries stay listed beside the core's, and a deck that
+   holds a block alone still gets that block's own view.
 
 Top-plate parasitic over budget in the first core
    The first drawn core read 32.8, 35.2 and 30.5 fF a side at tt, slow and

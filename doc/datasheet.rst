@@ -109,23 +109,24 @@ Timing
      - code and phase are loaded and valid is high for the cycle. The DAC
        returns to the sample state on the falling edge.
 
-The effective sampling instant lies «EFF» ns before the fall of sample
+The effective sampling instant lies 1.37, 2.13 and 1.15 ns before the fall of sample
 at the sampler at tt, slow and fast, because the plate lags its input
 through the switch and the drivers (``effective_delay_ns`` of the model
 bench, row effective_delay, from the sampler deck on the assembled core's
 extraction). The tracking lag of a source adds to it. For the bench's tissue
 of 358 ohm at -10.3 deg through 100 ohm a side, the recovered phase lags the
-analytic value by «PHASE» deg (adc bench, transistors on the assembled
+analytic value by 0.27, 0.27 and 0.19 deg (adc bench, transistors on the assembled
 core's extraction). The lag is given term by term with the model's
-parameters below. Both come from «CIRUN».
+parameters below. Both come from the clean-clone ``bash .ci/run`` of commit 4fac9f1.
 
-Each top plate carries «TP» fF at most besides the units of its bits and
+Each top plate carries 27.5, 29.6 and 25.4 fF at most besides the units of its bits and
 dummy at tt, slow and fast (row top_parasitic, ``benches/top_parasitic_core.sp``
 on the assembled core's extraction with the sampler in hold and the
 comparator's clock low, same run). About 13.6 fF of it is the array's own
-wiring (``benches/cdac.sp``, hand run at tt), about 5.0 fF the wires
-between the blocks, and the rest the sampler's switch and the comparator's
-input. It raises the codes by Cp/CT, «GAIN» % (``gain_error_pct`` of the
+wiring at typical (``benches/cdac.sp`` in ``signoff/cdac.toml``, same run),
+about 5.0 fF the wires between the blocks (a hand extraction of the wires
+alone at b77de85), and the rest the sampler's switch and the comparator's
+input. It raises the codes by Cp/CT, 0.69, 0.68 and 0.70 % (``gain_error_pct`` of the
 model bench), which the model carries.
 
 The project's own extractions (``layout/extract.py``: the sampler, the CDAC
@@ -134,7 +135,7 @@ multiplier, as the kit's cparasitic does, so their wiring is 10 % heavier at
 slow (wcs) and 10 % lighter at fast (bcs). signoff's own extractions of the
 comparator and the drivers, which their block configurations and the
 model's comparator runs simulate, write plain capacitors, held at typical in
-every corner («SIGNOFFCAPS»).
+every corner (101 capacitors and 96.6 fF in the comparator, 226 and 91.0 fF in the drivers, in the same run).
 
 Results
 -------
@@ -211,7 +212,8 @@ the same tissue at 1 MHz, where the converter is not yet run.
 .. include:: datasheet_model.rst
 
 In the agreement bench the model gives the 16 codes of the transistors'
-run within «AGREE» LSB rms at tt, slow and fast. The model takes its droop
+run exactly at tt and at slow, and within one LSB at fast (0.50 LSB rms),
+with the transistors on the assembled core's extraction. The model takes its droop
 from holds in which the DAC runs the successive approximation of each
 level, as in a conversion.
 
@@ -224,13 +226,13 @@ LVS stops on the kit's isolbox device, so ``make sampler-lvs`` and ``make
 sar_core-lvs`` stand in: netgen with the kit's setup matches Magic's
 extraction of the transistors and capacitors, with their isolated-well
 bodies, to the schematics. They do not check the isolboxes themselves.
-«OPENROWS»
+Every row of the converter's configuration is met.
 
 Curves
 ------
 
 The plots are drawn by ``scripts/datasheet_plots.py`` (``make datasheet``)
-from the model, linearity and agreement runs of «CIRUN».
+from the model, linearity and agreement runs of the clean-clone ``bash .ci/run`` of commit 4fac9f1.
 
 .. figure:: sndr_spectrum.png
 

@@ -119,9 +119,10 @@ A second reading of the plan found one more case.
        figure would not show that the error is a lag.
      - Serious
      - The drivers are scaled with their bit's capacitance, and the lag
-       budget counts them as a delay of sum(R C^2)/CT: 0.6 to 0.8 ns, or
-       0.05 to 0.07 degrees, from the on-resistances of the sample state at
-       tt, slow and fast. The adc bench prints the signed errors beside the
+       budget counts them as a delay of sum(R C^2)/CT: 0.60, 0.75 and
+       0.98 ns at fast, tt and slow, or 0.05 to 0.09 degrees
+       (``lag_drivers_ns`` of the model bench at 078edb6, corrected by RV18
+       from the 0.6 to 0.8 ns first given here). The adc bench prints the signed errors beside the
        absolute ones (a lag shows as a negative phase error).
      - ``benches/adc.sp``: phase_error_signed_deg is -0.271, -0.276 and
        -0.191 deg at tt, slow and fast, a lag.
@@ -341,7 +342,7 @@ The fourth release was read against its layout scripts, its extraction and
 its runs, and the neighbours of the drawn array were counted with the
 script's own assignment. These faults were repaired in the fifth release,
 which also draws the analog core as one block. Unless a row says otherwise,
-its figures come from «CIRUN».
+its figures come from the clean-clone ``bash .ci/run`` of commit 4fac9f1.
 
 .. list-table::
    :header-rows: 1
@@ -365,7 +366,7 @@ its figures come from «CIRUN».
        each bit's count against its share and writes the table of edge
        units that the linearity bench reads.
      - Own rows dnl_edge and inl_edge, with every edge unit 0.5 % small on
-       top of each of the 200 draws: «DNLEDGE» and «INLEDGE» LSB at 3 sigma.
+       top of each of the 200 draws: 0.377 and 0.257 LSB at 3 sigma.
        On the old array the same bench gave 0.713 LSB of DNL, over the
        0.7 LSB limit (hand run of ``signoff sim ... linearity --samples
        200`` at 8c5da1d).
@@ -380,9 +381,9 @@ its figures come from «CIRUN».
        The Metal3 slot shields no longer reach under the neighbouring
        plate, and columns with few tracks spread them over 2.1 um.
      - Own row cdac_coupling of ``signoff/cdac.toml`` (benches/cdac_coupling.sp
-       on the extracted array): «COUPLING» fF a side, 164 fF of it between
+       on the extracted array): 560.5 fF a side, 164 fF of it between
        bits 8 and 9, against 1124.5 fF before (hand run at 8c5da1d). Row
-       bit_weight fell to «BITWEIGHT» LSB.
+       bit_weight fell to 0.014, 0.013 and 0.015 LSB.
    * - RV15
      - Magic writes wiring as plain capacitors, so the kit's cap corners
        scaled the units and not the wires, and top_parasitic read 27.1,
@@ -395,7 +396,7 @@ its figures come from «CIRUN».
        extractions, of the comparator and the drivers in their block
        configurations and the model's block runs, still write plain
        capacitors held at typical.
-     - Row top_parasitic: «TP» fF at tt, slow and fast on the extracted
+     - Row top_parasitic: 27.5, 29.6 and 25.4 fF at tt, slow and fast on the extracted
        core, moving with the corner.
    * - RV16
      - No row saw the drivers' share of the lag. Bit 9's inverters cut to
@@ -407,8 +408,8 @@ its figures come from «CIRUN».
        behind the input node, at most 2.5 ns. The sampler deck now also
        measures each driver's R C from the bottom plates' recovery, so the
        lag is given term by term (RV17).
-     - Row effective_delay: «EFFDELAY» ns at tt, slow and fast. Fault
-       ``tests/faults/driver_bit9_tenth.patch`` (caught in «CIRUN»); a hand
+     - Row effective_delay: 1.37, 2.13 and 1.15 ns at tt, slow and fast. Fault
+       ``tests/faults/driver_bit9_tenth.patch`` (caught in the clean-clone ``bash .ci/run`` of commit 4fac9f1); a hand
        run of the model bench on the patched copy gave 4.65, 6.58 and
        3.67 ns at 0983177, and signoff/cdac_driver.toml still passed on it.
    * - RV17
@@ -421,7 +422,7 @@ its figures come from «CIRUN».
        250 kHz and 1 MHz, and the datasheet gives it at every corner from
        the assembled core's runs.
      - doc/datasheet_model.rst, generated from the model bench's logs of
-       «CIRUN». The correction at 1 MHz is not built yet.
+       the clean-clone ``bash .ci/run`` of commit 4fac9f1. The correction at 1 MHz is not built yet.
    * - RV18
      - The README put the 464 fF between bits 8 and 9 down to tracks under
        each other's plates, though those bits never shared a column;
@@ -472,8 +473,9 @@ Review of the plan beyond the specification
      - The edge error is made a gain error rather than DNL: every bit gets
        close to its share of the edge units (RV13), and the ring stays
        8 um out.
-     - Rows dnl_edge, bit_weight and top_parasitic (RV13 to RV15), DRC and
-       LVS of ``signoff/cdac.toml``.
+     - Rows dnl_edge, bit_weight and top_parasitic (RV13 to RV15, figures
+       from the clean-clone ``bash .ci/run`` of commit 4fac9f1), DRC and LVS
+       of ``signoff/cdac.toml``.
    * - PR9
      - About 300 fF of the bottom-plate coupling lies inside and beside the
        centre pair in any order, so 0.6 pF a side needs at most five unlike
@@ -482,4 +484,5 @@ Review of the plan beyond the specification
      - The order was chosen with the edge shares of PR5, and the shields'
        reach under the neighbouring plates was cut (RV14). The 1 MHz record
        length belongs to the carriers, which are not built yet.
-     - Row cdac_coupling («COUPLING» fF a side).
+     - Row cdac_coupling, 560.5 fF a side in the clean-clone ``bash .ci/run``
+       of commit 4fac9f1.

@@ -39,43 +39,48 @@ The input is sampled on the falling clk edge of cycle 4, which is also the phase
 
 ## Results
 
-Every row of the specification, with its figure at each corner, from `bash .ci/run` on a clean clone of commit 7adf127 in a `mktemp -d` folder with shared/ beside it and an empty HOME (58 minutes on 8 cores). `signoff run signoff/millivolt_iq_sar.toml` gave SIGNOFF PASS, and so did the configurations of the comparator, the CDAC and its drivers. The transistor rows simulate every analog block from its extracted layout and the RTL in d_cosim (the power bench runs the Yosys-mapped logic on transistors instead). The model rows run `iqsar/model.py` with parameters from block simulations at the same corner. doc/datasheet.rst has the same table with every own row, the model's parameters and the main curves.
+Every row of the specification, with its figure at each corner, from `bash .ci/run` on a clean clone of commit 4fac9f1 in a `mktemp -d` folder with shared/ beside it and an empty HOME (28 minutes on 8 cores). `signoff run signoff/millivolt_iq_sar.toml` gave SIGNOFF PASS, and so did the configurations of the comparator, the CDAC and its drivers; the sampler's and the core's gave SIGNOFF OPEN on their one 'tool:' LVS row each (`signoff/pending`). The rows marked "assembled core" simulate the flat extraction of the drawn core (`layout/extract.py sar_core`), which holds every analog block, the kit's buffers and the wires between them, with the RTL in d_cosim (the power bench runs the Yosys-mapped logic on transistors instead). The rows marked "extracted" simulate each block's own extraction. The model rows run `iqsar/model.py` with parameters from block simulations at the same corner (the sampler's on the assembled core). doc/datasheet.rst has the same table with every own row, the model's parameters, the lag budget and the main curves.
 
 | Figure | Limit | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|---|
-| Magnitude error, tissue 358 ohm at -10.3 deg, 16 conversions | 2 % | 0.53 % | 0.53 % | 0.56 % | extracted | adc |
-| Phase error, same run | 1 deg | 0.27 deg | 0.28 deg | 0.19 deg | extracted | adc |
-| Magnitude error, mismatch samples 1 to 3 at tt | 2 % | 0.42, 0.53, 0.39 % | | | extracted | adc |
-| Phase error, same samples | 1 deg | 0.18, 0.27, 0.26 deg | | | extracted | adc |
-| Total supply and reference power at 40 kS/s, conversions 1 to 4 | 10 uW | 1.40 uW | | | extracted, mapped logic | power |
-| Hold-mode feedthrough, full-scale 250 kHz | -60 dB | -77.2 dB | -77.9 dB | -76.4 dB | extracted | feedthrough |
-| THD, full-scale 31/128 MHz held at 1 MS/s | -64 dBc | | -87.3 dBc | | extracted | thd |
-| Droop over one conversion, full-scale DC (stretch) | 0.5 LSB | | | 0.11 LSB | extracted | droop |
-| SNDR, -1 dBFS at 250.51 kHz | at least 54 dB | 60.3 dB | 60.5 dB | 60.0 dB | model | model |
-| DNL, 3 sigma of 200 cap_cmim draws | 0.7 LSB | 0.35 LSB | | | model, extracted CDAC | linearity |
-| INL, same draws | 1 LSB | 0.29 LSB | | | model, extracted CDAC | linearity |
-| Model against transistor codes, rms over 16 conversions | 1.5 LSB | 0 | 0 | 0.50 LSB | model and extracted | agreement |
+| Magnitude error, tissue 358 ohm at -10.3 deg, 16 conversions | 2 % | 0.53 % | 0.53 % | 0.56 % | assembled core | adc |
+| Phase error, same run | 1 deg | 0.27 deg | 0.27 deg | 0.19 deg | assembled core | adc |
+| Magnitude error, mismatch samples 1 to 3 at tt | 2 % | 0.53, 0.42, 0.42 % | | | assembled core | adc |
+| Phase error, same samples | 1 deg | 0.27, 0.18, 0.18 deg | | | assembled core | adc |
+| Total supply and reference power at 40 kS/s, conversions 1 to 4 | 10 uW | 1.31 uW | | | assembled core, mapped logic | power |
+| Hold-mode feedthrough, full-scale 250 kHz | -60 dB | -77.2 dB | -77.1 dB | -77.2 dB | extracted | feedthrough |
+| THD, full-scale 31/128 MHz held at 1 MS/s | -64 dBc | | -89.9 dBc | | extracted | thd |
+| Droop over one conversion, full-scale DC (stretch) | 0.5 LSB | | | 0.15 LSB | assembled core | droop |
+| SNDR, -1 dBFS at 250.51 kHz | at least 54 dB | 60.1 dB | 60.1 dB | 59.7 dB | model | model |
+| DNL, 3 sigma of 200 cap_cmim draws | 0.7 LSB | 0.37 LSB | | | model, extracted CDAC | linearity |
+| INL, same draws | 1 LSB | 0.25 LSB | | | model, extracted CDAC | linearity |
+| Model against transistor codes, rms over 16 conversions | 1.5 LSB | 0 | 0 | 0.50 LSB | model and assembled core | agreement |
 | Failed checks of the logic bench | 0 | 0 (no corner) | | | RTL in Icarus | logic |
 | Output bits unknown after reset | 0 | 0 (no corner) | | | RTL in Icarus | logic |
 | Setup slack, slow and fast libraries, 5 % derate | 0 ns | | 9.41 ns | 9.73 ns | routed layout | flow |
 | Hold slack, same | 0 ns | | 0.30 ns | 0.13 ns | routed layout | flow |
 | Violations after detailed routing | 0 | 0 (no corner) | | | routed layout | flow |
-| Comparator evaluations left undecided, every transient above | 0 | 0 | 0 | 0 | extracted | adc, droop, power, model, agreement |
-| Top-plate parasitic, each side, sampler in hold | 30 fF | 27.1 fF | 27.0 fF | 27.1 fF | extracted | top_parasitic |
-| Largest voltage across a sampler device, full-scale DC | 1.65 V | 1.43 V | 1.48 V | 1.54 V | extracted | droop |
-| Largest held THD sample off its input at its sampling edge | 4 LSB | | 2.06 LSB | | extracted | thd |
-| Largest bit-weight error of the drawn CDAC (`signoff/cdac.toml`) | 0.05 LSB | 0.037 LSB | 0.034 LSB | 0.040 LSB | extracted | cdac |
-| MSB settling within 0.5 LSB (`signoff/cdac_driver.toml`) | 781 ns | 5.8 ns | 8.0 ns | 4.5 ns | extracted | cdac_driver |
+| Comparator evaluations left undecided, every transient above | 0 | 0 | 0 | 0 | assembled core, extracted | adc, droop, power, model, agreement |
+| Top-plate parasitic, each side, wires between blocks included | 30 fF | 27.5 fF | 29.6 fF | 25.4 fF | assembled core | top_parasitic |
+| Largest voltage across a sampler device, full-scale DC | 1.65 V | 1.44 V | 1.48 V | 1.55 V | assembled core | droop |
+| Largest held THD sample off its input at its sampling edge | 4 LSB | | 1.86 LSB | | extracted | thd |
+| Delay of the held value behind the input node | 2.5 ns | 1.37 ns | 2.13 ns | 1.15 ns | model, sampler runs on the assembled core | model |
+| DNL with every edge unit of the array 0.5 % small, 3 sigma of 200 draws | 0.7 LSB | 0.38 LSB | | | model, extracted CDAC | linearity |
+| INL, same draws | 1 LSB | 0.26 LSB | | | model, extracted CDAC | linearity |
+| Top-plate parasitic of the drawn core alone (`signoff/sar_core.toml`) | 30 fF | 27.5 fF | 29.6 fF | 25.4 fF | assembled core | top_parasitic |
+| Largest bit-weight error of the drawn CDAC (`signoff/cdac.toml`) | 0.05 LSB | 0.014 LSB | 0.013 LSB | 0.015 LSB | extracted | cdac |
+| Coupling between the bottom plates of different bits, each side (`signoff/cdac.toml`) | 600 fF | 560.5 fF | 560.5 fF | 560.5 fF | extracted | cdac_coupling |
+| MSB settling within 0.5 LSB (`signoff/cdac_driver.toml`) | 781 ns | 3.7 ns | 6.0 ns | 2.6 ns | extracted | cdac_driver |
 
-The last five rows are the project's own. The top-plate parasitic is everything on a plate but the units of its bits and dummy: 13.3 fF from the sampler's switch and the comparator's input, and the rest from the array's own wiring. It raises the codes by Cp/CT, 0.62 to 0.74 %, which the model carries (`gain_error_pct` of the model bench).
+The last eleven rows are the project's own. The top-plate parasitic is everything on a plate but the units of its bits and dummy, with the sampler in hold and the comparator's clock low: about 13.6 fF of the array's own wiring at typical (`benches/cdac.sp` in `signoff/cdac.toml`), about 5.0 fF of wires between the blocks (a hand extraction of the wires alone at b77de85), and the rest the sampler's switch and the comparator's input. The project's extractions scale their wiring with the kit's cap corner, so it moves with the corner. It raises the codes by Cp/CT, 0.68 to 0.70 %, which the model carries (`gain_error_pct` of the model bench). The coupling row is the same at every corner because signoff's extraction of the CDAC writes its wiring as plain capacitors.
 
-Each bench runs alone with `signoff sim signoff/millivolt_iq_sar.toml BENCH --corner X`. The planted faults are caught in the same runs: the crossed input pair of the comparator and the short gate strap of its layout (`signoff/comparator.toml`), one bit-3 unit of each CDAC array wired to the bit-2 track (`tests/faults/bit3_unit_on_bit2.patch`, caught by LVS in `signoff/cdac.toml`), the dummy unit of each CDAC array wired to the LSB's channel in the schematic and the layout alike (`tests/faults/dummy_on_lsb.patch`, caught by the dnl row) and the hold register on the rising clock edge (`tests/faults/hold_rising_edge.patch`, caught by the logic bench), besides the reformatter's swapped streams and flipped sign.
+Each bench runs alone with `signoff sim signoff/millivolt_iq_sar.toml BENCH --corner X`. The planted faults are caught in the same runs: the crossed input pair of the comparator and the short gate strap of its layout (`signoff/comparator.toml`), one bit-3 unit of each CDAC array wired to the bit-2 track (`tests/faults/bit3_unit_on_bit2.patch`, caught by LVS in `signoff/cdac.toml`), the lines of bits 3 and 2 exchanged between the drivers and the CDAC in the drawn core (`tests/faults/core_bits_swapped.patch`, caught by `make sar_core-lvs` in `signoff/sar_core.toml`), the dummy unit of each CDAC array wired to the LSB's channel in the schematic and the layout alike (`tests/faults/dummy_on_lsb.patch`, caught by the dnl row), bit 9's drivers cut to a tenth of their width in the schematic and the layout alike (`tests/faults/driver_bit9_tenth.patch`, caught by the effective_delay row, while signoff/cdac_driver.toml still passes on it) and the hold register on the rising clock edge (`tests/faults/hold_rising_edge.patch`, caught by the logic bench), besides the reformatter's swapped streams and flipped sign.
 
-The adc bench also prints the boot capacitor voltage at the first sampling edge (`boot_v`), the largest voltage across any two terminals of a sampler device (`sampler_vmax`, row sampler_vmax_tissue), the lowest input within 20 ns after any sampling edge (`vin_min_mv`) and the signed errors, where a lag shows as a negative phase error. In the same CI run `boot_v` is 0.98, 0.91 and 1.02 V at tt, slow and fast, `sampler_vmax` 1.43, 1.34 and 1.54 V, `vin_min_mv` 128, 134 and 124 mV, and the signed phase error -0.27, -0.28 and -0.19 deg. The analog supply and reference power with the logic in d_cosim (`analog_uw`, conversions 1 and 2) is 0.76, 0.75 and 0.89 uW. It was 0.45 uW at tt with the CDAC and drivers as schematics. The drawn array adds 1.12 pF between the bottom plates of different bits on each side (464 fF from bit 8 to bit 9, whose tracks run under each other's plates) and 0.32 pF from them to vss, all of which the drivers charge from vref as the bits switch.
+The adc bench also prints the boot capacitor voltage at the first sampling edge (`boot_v`), the largest voltage across any two terminals of a sampler device (`sampler_vmax`, row sampler_vmax_tissue), the lowest input within 20 ns after any sampling edge (`vin_min_mv`) and the signed errors, where a lag shows as a negative phase error. In the same CI run `boot_v` is 1.00, 0.91 and 1.03 V at tt, slow and fast, `sampler_vmax` 1.44, 1.34 and 1.55 V, `vin_min_mv` 132, 136 and 129 mV, and the signed phase error -0.27, -0.27 and -0.19 deg. The analog supply and reference power with the logic in d_cosim (`analog_uw`, conversions 1 and 2) is 0.62, 0.64 and 0.72 uW, against 0.76, 0.75 and 0.89 uW in release 4, when bit 9 stood beside every other column of the array and the bottom plates of different bits were coupled by 1.12 pF a side (464 fF of it between bits 8 and 9, neighbours 512 times). In the power bench vref draws 0.34 uW at tt, against 0.43 uW then, and the logic 0.79 uW.
 
-Every bench that holds the comparator puts breakpoints through each evaluation (`benches/evaluation_guard.spice`), because ngspice's gear integration otherwise damps the latch's regeneration and leaves it balanced (doc/design_notes.rst). `make sweep` ran the adc bench over mismatch samples 1 to 10 at tt and at slow and over five other tissues and excitation phases, at commit cf081ab with every analog block extracted. Every run finished with no undecided evaluation and met the iq rows, with magnitude errors of 0.26 to 0.56 % over the mismatch samples and 0.27 to 0.74 % over the tissues (doc/sweeps.rst). The sweep took 53 minutes on 8 cores. `make crossings` ran each block's shortest bench at six crossings of the ranges on every block's extraction, at commit f8286ae, where every row was met (doc/crossings.rst). Its first run, at fd00284, refused the THD record at ss with the passives at their best case, where a held sample lay 3.3 LSB off its input against a bound of 3 LSB taken at slow alone; the bound is now 4 LSB (doc/design_notes.rst).
+Every bench that holds the comparator puts breakpoints through each evaluation (`benches/evaluation_guard.spice`), because ngspice's gear integration otherwise damps the latch's regeneration and leaves it balanced (doc/design_notes.rst). `make sweep` ran the adc bench over mismatch samples 1 to 10 at tt and at slow and over five other tissues and excitation phases, at commit 5f1ec79 on the assembled core. Every run finished with no undecided evaluation and met the iq rows, with magnitude errors of 0.37 to 0.53 % over the mismatch samples and 0.31 to 0.74 % over the tissues (doc/sweeps.rst). `make crossings` ran each block's shortest bench at six crossings of the ranges, the droop bench on the assembled core and the others on each block's extraction, at commit 7e728aa, where every row was met (doc/crossings.rst). `make overrange` at the same commit gave the same codes as before (doc/overrange.rst). A first run of the crossings with a 3 um comparator pair found the held plates drooping by 0.67 and 0.81 LSB at ss and 0 C, which the 5 um pair removed (doc/design_notes.rst).
 
-A whole-converter run (the adc deck that the CI run wrote, rerun under `/usr/bin/time` with three runs at once on 8 otherwise idle cores) takes 11.1, 11.3 and 11.3 CPU minutes at tt, slow and fast, against a budget of 12. In the CI run itself, where the cores were shared, the adc runs took 11.7 to 12.3 minutes of wall clock each, the agreement bench 13.1 to 13.7 minutes a corner and the model bench 70 to 90 s a corner. The power bench took 42.2 minutes, against a budget of 35, and started 12 minutes into the run behind the six adc runs, so it set the run's 58 minutes. The block configurations ran one after another beside the converter's on two of the cores (`make signoff`). These times are taken from the run folders, not timed tests.
+Each whole-converter run is one ngspice thread, so its CPU time is at most its wall clock: in the CI run, with the cores shared, the six adc runs took 5.6 to 5.9 minutes each against a budget of 12, the agreement bench 5.2 to 5.3 minutes a corner (its adc run beside its block runs) and the model bench 60 to 64 s a corner. The power bench took 20.0 minutes and started with the first runs, so it set the run's length. The block configurations ran one after another beside the converter's on two of the cores (`make signoff`). These times are taken from the run folders, not timed tests.
 
 ### Comparator parameters for the model
 
@@ -98,15 +103,15 @@ The noise deck takes the integration time from one evaluation at 1 mV, from the 
 
 Every analog block is drawn by a short KLayout script in `layout/` from the kit's PCells, and each is signed off as its own block by `signoff run signoff/BLOCK.toml` (comparator, sampler, cdac and cdac_driver). The analog core is drawn as one more block from their layouts (`layout/sar_core.py`, `signoff/sar_core.toml`). `layout/cells.toml` gives the whole converter's configuration and the crossings the layout of every block and the netlist that they simulate in its place. `make picture` draws the layout pictures in doc/.
 
-The comparator's input pair is split into four two-finger devices of 2.5 um in an A B B A row between two dummies, and every other p-side net is wired as the mirror image of its n-side twin. The pair is 5 um (it was 8 um until the core was drawn), so each plate sees about 4.1 fF of its gate in reset, and the input tracks stand 1.5 um apart with no shield between them. Narrower pairs met the core's top-plate budget with more margin but let the held plates droop at slow (doc/design_notes.rst). The kit's DRC deck finds no error, LVS matches 28 devices and 7 ports, and the block is 26.6 by 44.7 um. Its own row counts wrong, late and undecided decisions for 1 mV (0.5 LSB) and full-scale inputs at input common modes of 0.3, 0.5 and 0.7 V, on the extracted layout with the extracted CDAC on its inputs, and is met at tt, slow and fast (delay at 1 mV «CMPDELAY» ns in the CI run above, against a decision late after about 776 ns).
+The comparator's input pair is split into four two-finger devices of 2.5 um in an A B B A row between two dummies, and every other p-side net is wired as the mirror image of its n-side twin. The pair is 5 um (it was 8 um until the core was drawn), so each plate sees about 4.1 fF of its gate in reset, and the input tracks stand 1.5 um apart with no shield between them. Narrower pairs met the core's top-plate budget with more margin but let the held plates droop at slow (doc/design_notes.rst). The kit's DRC deck finds no error, LVS matches 28 devices and 7 ports, and the block is 26.6 by 44.7 um. Its own row counts wrong, late and undecided decisions for 1 mV (0.5 LSB) and full-scale inputs at input common modes of 0.3, 0.5 and 0.7 V, on the extracted layout with the extracted CDAC on its inputs, and is met at tt, slow and fast (delay at 1 mV 14.8, 359.0 and 6.0 ns in the CI run above, against a decision late after about 776 ns).
 
-The sampler's two switch paths are mirrored about the axis on which the shared hold-bias circuit sits, each with its boot capacitor beside it, and the isolated wells are the kit's isolbox. The kit's DRC deck finds no error and the block is 100.8 by 81.4 um. signoff's LVS refuses the isolbox device, so `make sampler-lvs` stands in for it (netgen with the kit's setup on Magic's extraction, 46 devices and 25 nets), and the project's own extraction (`layout/extract.py sampler`) is simulated. Its row, the feedthrough of the sampler loaded by the CDAC's extraction, gives «FEED» dB at tt, slow and fast on that extraction (CI run above).
+The sampler's two switch paths are mirrored about the axis on which the shared hold-bias circuit sits, each with its boot capacitor beside it, and the isolated wells are the kit's isolbox. The kit's DRC deck finds no error and the block is 100.8 by 81.4 um. signoff's LVS refuses the isolbox device, so `make sampler-lvs` stands in for it (netgen with the kit's setup on Magic's extraction, 46 devices and 25 nets), and the project's own extraction (`layout/extract.py sampler`) is simulated. Its row, the feedthrough of the sampler loaded by the CDAC's extraction, gives -77.2, -77.1 and -77.2 dB at tt, slow and fast on that extraction (CI run above).
 
-The CDAC has two mirrored 32 by 32 grids of 1.5 um cap_cmim units at a 2.94 um pitch, P on the left, each inside a ring of dummy units tied to vss 8 um out. Like bits stand side by side in column pairs, mirrored about the centre: from the centre outwards the pairs hold the low bits (the centre pair, with bits 5 to 0 and the dummy along its rows), then runs of bits 8, 9, 7, 6, 8 and 9, and a mixed outermost pair (some pairs finish their column with a few units of the next bit). Every bit holds close to its share of the 124 edge units of a grid (bits 9, 8, 7 and 6 hold 64, 32, 16 and 8), so an etch error of the edge units moves the gain rather than the steps, and the script checks each bit's 2^i units and its edge share and writes the table of edge units that the linearity bench reads. Each side's top plates join in one TopMetal1 sheet. Every column carries a Metal4 track for each bit that it holds, under the plates, down to Metal3 buses below the grid and Metal2 outputs at its bottom edge in bit order. Each unit owns a Metal3 shield under the slot below it and the slot on its outer side, tied to its own track, so the sheet sees its bits and not the substrate through the slots, and no shield reaches under a neighbour's plate. The ring leaves gaps where the core's top-plate wires cross it. The block is 219.7 by 108.8 um. Its rows, on the extracted nominal array, give a largest bit-weight error of «BITWEIGHT» LSB at tt, slow and fast (limit 0.05 LSB, 0.18 fF) and «COUPLING» fF a side between the bottom plates of different bits (limit 600 fF, 1124.5 fF on the array of release 4 in a hand run at 8c5da1d, where bit 9 stood beside every other column). The largest pair is bits 8 and 9, 164 fF, which now meet only where their runs touch. The array's own top-plate wiring is 13.6 fF a side at tt (`benches/cdac.sp`). The converter's benches that hold a block alone simulate `layout/extract.py cdac`, which merges each bit's units into one cap_cmim of the same area and perimeter (the same capacitance and the same mismatch spread) and keeps every wiring capacitance, because the kit's cap_cmim adds a node a unit. The planted layout fault `tests/faults/bit3_unit_on_bit2.patch` moves one bit-3 unit of each centre column onto the bit-2 track, and LVS catches it.
+The CDAC has two mirrored 32 by 32 grids of 1.5 um cap_cmim units at a 2.94 um pitch, P on the left, each inside a ring of dummy units tied to vss 8 um out. Like bits stand side by side in column pairs, mirrored about the centre: from the centre outwards the pairs hold the low bits (the centre pair, with bits 5 to 0 and the dummy along its rows), then runs of bits 8, 9, 7, 6, 8 and 9, and a mixed outermost pair (some pairs finish their column with a few units of the next bit). Every bit holds close to its share of the 124 edge units of a grid (bits 9, 8, 7 and 6 hold 64, 32, 16 and 8), so an etch error of the edge units moves the gain rather than the steps, and the script checks each bit's 2^i units and its edge share and writes the table of edge units that the linearity bench reads. Each side's top plates join in one TopMetal1 sheet. Every column carries a Metal4 track for each bit that it holds, under the plates, down to Metal3 buses below the grid and Metal2 outputs at its bottom edge in bit order. Each unit owns a Metal3 shield under the slot below it and the slot on its outer side, tied to its own track, so the sheet sees its bits and not the substrate through the slots, and no shield reaches under a neighbour's plate. The ring leaves gaps where the core's top-plate wires cross it. The block is 219.7 by 108.8 um. Its rows, on the extracted nominal array, give a largest bit-weight error of 0.014, 0.013 and 0.015 LSB at tt, slow and fast (limit 0.05 LSB, 0.18 fF) and 560.5 fF a side between the bottom plates of different bits (limit 600 fF, 1124.5 fF on the array of release 4 in a hand run at 8c5da1d, where bit 9 stood beside every other column). The largest pair is bits 8 and 9, 164 fF, which now meet only where their runs touch. The array's own top-plate wiring is 13.6 fF a side (`benches/cdac.sp`, CI run above). The converter's benches that hold a block alone simulate `layout/extract.py cdac`, which merges each bit's units into one cap_cmim of the same area and perimeter (the same capacitance and the same mismatch spread) and keeps every wiring capacitance, because the kit's cap_cmim adds a node a unit. The planted layout fault `tests/faults/bit3_unit_on_bit2.patch` moves one bit-3 unit of each centre column onto the bit-2 track, and LVS catches it.
 
-The drivers are two mirrored rows of 56.7 by 16.2 um in all, bit 9 at the axis and bit 0 outside as the CDAC's outputs leave, with vref and vss rails and the complement inverters under the N row on their own vdd rail. LVS matches 93 devices. Its row, the MSB's settling within 0.5 LSB with the CDAC's extraction as its load, gives «SETTLE» ns at tt, slow and fast against half a clock (781 ns, CI run above).
+The drivers are two mirrored rows of 56.7 by 16.2 um in all, bit 9 at the axis and bit 0 outside as the CDAC's outputs leave, with vref and vss rails and the complement inverters under the N row on their own vdd rail. LVS matches 93 devices. Its row, the MSB's settling within 0.5 LSB with the CDAC's extraction as its load, gives 3.7, 6.0 and 2.6 ns at tt, slow and fast against half a clock (781 ns, CI run above).
 
-The core places the CDAC at the centre, the sampler above it turned so that its switches face the array, the comparator just below it on the axis, then the bottom-plate channel, the drivers and two rows of the kit's buffers. Each top plate leaves its sheet on TopMetal2, crosses the ring through a gap and turns down to 0.2 um Metal5 at the array's edge, 8.7 um and 32.1 um to the sampler and 7.7 um and 9.9 um to the comparator, mirrored about the axis. The twenty bottom-plate lines run straight down from the CDAC to a Metal3 channel and the drivers in bit order. The script reads every pin from its block's labels, moves the blocks' inner labels into the top cell under their instance names (`xsampler_xp_boot`), and fails when a block, a pin or a crossing is missing. The core is 230.0 by 269.8 um with zero DRC errors. signoff's LVS of the core refuses the sampler's isolbox as for the sampler, so `make sar_core-lvs` stands in (netgen with the kit's setup on the core's own extraction against the schematics of the core, its four blocks and the kit's buffer, 212 devices and 107 nets). `layout/extract.py sar_core` writes the flat netlist that the converter simulates: Magic's extraction with the array's units merged a bit at a time, the sampler's isolboxes added, and every wiring capacitor scaled by the kit's cap corner. The core's own row, the top-plate parasitic of the assembled core with the wires between the blocks, gives «TP» fF a side at tt, slow and fast (limit 30 fF). The planted layout fault `tests/faults/core_bits_swapped.patch` exchanges the lines of bits 3 and 2 between the drivers and the CDAC, and `make sar_core-lvs` catches it.
+The core places the CDAC at the centre, the sampler above it turned so that its switches face the array, the comparator just below it on the axis, then the bottom-plate channel, the drivers and two rows of the kit's buffers. Each top plate leaves its sheet on TopMetal2, crosses the ring through a gap and turns down to 0.2 um Metal5 at the array's edge, 8.7 um and 32.1 um to the sampler and 7.7 um and 9.9 um to the comparator, mirrored about the axis. The twenty bottom-plate lines run straight down from the CDAC to a Metal3 channel and the drivers in bit order. The script reads every pin from its block's labels, moves the blocks' inner labels into the top cell under their instance names (`xsampler_xp_boot`), and fails when a block, a pin or a crossing is missing. The core is 230.0 by 269.8 um with zero DRC errors. signoff's LVS of the core refuses the sampler's isolbox as for the sampler, so `make sar_core-lvs` stands in (netgen with the kit's setup on the core's own extraction against the schematics of the core, its four blocks and the kit's buffer, 212 devices and 107 nets). `layout/extract.py sar_core` writes the flat netlist that the converter simulates: Magic's extraction with the array's units merged a bit at a time, the sampler's isolboxes added, and every wiring capacitor scaled by the kit's cap corner. The core's own row, the top-plate parasitic of the assembled core with the wires between the blocks, gives 27.5, 29.6 and 25.4 fF a side at tt, slow and fast (limit 30 fF). The planted layout fault `tests/faults/core_bits_swapped.patch` exchanges the lines of bits 3 and 2 between the drivers and the CDAC, and `make sar_core-lvs` catches it.
 
 ### Logic
 

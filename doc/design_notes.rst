@@ -613,7 +613,8 @@ Bit 9 light at the side columns
 
 Top-plate parasitic over its budget
    The whole plate may carry 30 fF, and the sampler and comparator take
-   13.3 fF of it (``benches/top_parasitic.sp`` without the CDAC), so the
+   13.3 fF of it (the bench of the separate blocks, without the CDAC, since
+   replaced by ``benches/top_parasitic_core.sp``), so the
    array's own share must stay under about 16.5 fF a side. It took three
    attempts, each measured with ``signoff sim signoff/cdac.toml cdac`` on
    the extraction.

@@ -73,8 +73,10 @@ Operating conditions
    * - Reference vref
      - 1.0 V at every corner
    * - Each input
-     - -0.1 to 1.1 V. Below about -0.13 V the off switch conducts in hold
-       (``make overrange``, doc/overrange.rst).
+     - 0 to 1.1 V, at a common mode of 0.3 to 0.7 V. An input held at
+       -0.1 V fails at fast, because the off switch conducts in hold, and a
+       common mode of 0.8 V fails at slow, because the comparator is left
+       undecided.
    * - Clock
      - 640 kHz, 1 ns edges, running through reset
    * - Reset

@@ -85,10 +85,10 @@ every analog block simulated from its extraction.
      - No device may see more than 1.65 V between two terminals.
      - ``benches/adc.sp`` prints ``sampler_vmax`` at every corner.
    * - DR9
-     - Inputs below about -0.13 V open the off switch in hold and the code
+     - Inputs below vss open the off switch in hold and the code
        folds back.
      - Minor
-     - Each input stays within -0.1 to 1.1 V. Codes saturate up to +2 dBFS.
+     - Each input stays within 0 to 1.1 V. Codes saturate up to +2 dBFS.
      - ``make overrange`` at commit 7adf127 (doc/overrange.rst), at fast:
        at +3 dBFS, with inputs down to -0.21 V, every code matches the
        model's clipped code.
@@ -435,6 +435,25 @@ its figures come from the clean-clone ``bash .ci/run`` of commit 4fac9f1.
        driver comment gives 0.60, 0.75 and 0.98 ns at fast, tt and slow
        (``lag_drivers_ns`` of the model bench at 078edb6, drivers and CDAC
        extracted).
+     - Reading.
+
+Review of the operating range
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV19
+     - An input held at -0.1 V leaks its plate at fast; a common mode of
+       0.8 V leaves the comparator undecided at slow.
+     - Minor
+     - Datasheet range: 0 to 1.1 V, common mode 0.3 to 0.7 V.
      - Reading.
 
 Review of the plan beyond the specification

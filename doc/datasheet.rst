@@ -76,7 +76,7 @@ Operating conditions
      - 0 to 1.1 V, at a common mode of 0.3 to 0.7 V. An input held at
        -0.1 V fails at fast, because the off switch conducts in hold, and a
        common mode of 0.8 V fails at slow, because the comparator is left
-       undecided.
+       undecided (design review RV19).
    * - Clock
      - 640 kHz, 1 ns edges, running through reset
    * - Reset

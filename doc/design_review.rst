@@ -450,10 +450,11 @@ Review of the operating range
      - Fix
      - Covered by
    * - RV19
-     - An input held at -0.1 V leaks its plate at fast; a common mode of
-       0.8 V leaves the comparator undecided at slow.
+     - Hand runs, extracted core: -0.1 V held on one input leaks its
+       plate at fast; common mode 0.8 V leaves the comparator undecided at
+       slow.
      - Minor
-     - Datasheet range: 0 to 1.1 V, common mode 0.3 to 0.7 V.
+     - Datasheet: 0 to 1.1 V, common mode 0.3 to 0.7 V.
      - Reading.
 
 Review of the plan beyond the specification
